@@ -1,0 +1,8 @@
+* ALIVE LIMITS
+* VOUT within 2% of 1.40 V, and the bias core current above half its
+* typical value, read as the drop across the source resistor over its
+* nominal value
+.csparam vout_nom=1.40
+.csparam vout_tol=0.028
+.csparam rs_ohm=183.9k
+.csparam ibias_half=0.195u

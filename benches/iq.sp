@@ -1,0 +1,37 @@
+BRUMA quiescent current after a sequenced wake-up, no external load
+.model bruma_seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/bruma_seq.vvp"]
+.model bruma_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model bruma_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+.include $ROOT/benches/bruma_bench.inc
+.include $ROOT/cells/bruma_core.spice
+.include $ROOT/cells/bruma_ldo.spice
+.include $ROOT/cells/bruma.spice
+
+* SUPPLY, REFERENCE, CLOCK
+VIN vin 0 {vdd}
+VREFS vrefs 0 0.7
+RREF vrefs vref 10k
+VCLKS clks 0 PULSE(0 {vdd} 5n 1n 1n 9n 20n)
+RCLK clks clk 50
+VENS ens 0 PWL(0 0 0.5u 0 0.501u {vdd})
+REN ens en 50
+
+XTOP vin 0 vref vout en clk ready bruma
+CLOAD vout 0 0
+
+.control
+save vout vin#branch vrefs#branch xtop.xldo.xcore.xbias.rs
+tran 1n 16u 0 2n
+meas tran m_vout avg v(vout) from=12u to=16u
+meas tran m_rs find v(xtop.xldo.xcore.xbias.rs) at=16u
+meas tran m_ivin avg i(vin) from=12u to=16u
+let ibias_ua = m_rs / rs_ohm * 1e6
+print ibias_ua
+if abs(m_vout - vout_nom) > vout_tol | ibias_ua < ibias_half * 1e6
+  echo "BRUMA not alive"
+else
+  let iq_analog_ua = -m_ivin * 1e6
+  print iq_analog_ua
+end
+.endc
+.end

@@ -1,0 +1,88 @@
+Plan review
+===========
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked
+concrete cases by hand and ran no simulation. A second reading of the plan added cases C1 to
+C3. The table keeps each finding in our own terms, with the run or test that covers it now.
+Where that is a later part, the pending list names it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 0.1 mA and 100 C the pass device sits in moderate inversion, gm2 is 2.0 mS, p2 at
+       100 pF falls near 3 MHz and the ff_hot phase margin drops to 39 to 46 degrees.
+     - serious
+     - Larger pass device, UGB window 1.5 to 2.5 MHz, Rz of at least 4/gm2 at the lowest-gm load.
+     - pm row at every corner, 0.1 mA, 100 pF; loop bench prints UGB and gain margin.
+   * - R2
+     - Sized for 0.15 V, the pass device is in triode at 1.65 V and 5 mA, A2 is about 1 and
+       PSRR at 10 kHz falls to 39 to 42 dB.
+     - serious
+     - Pass device saturated at 5 mA with 0.25 V across it at ss_hot.
+     - psrr_10k row at ss_hot and ss_cold.
+   * - R3
+     - The divider's Thevenin resistance and the input-pair gate make a pole at 13 to 64 MHz
+       that costs up to 12 degrees.
+     - serious
+     - MIM feedforward capacitor across the upper divider resistor.
+     - pm row; loop bench prints the divider gain at the UGB and a decade above it.
+   * - R4
+     - A bias stuck at zero passes the start-up row, the supply row and the phase-margin code.
+     - serious
+     - Every bench checks VOUT within 2% and the bias current above half its typical value
+       before it prints a figure. The phase-margin code fails on a loop gain with no 0 dB
+       crossing.
+     - bias_start row at every corner; tests/test_meas.py.
+   * - R5
+     - A fast gate pull-up at power-down couples through Cc and lifts an unloaded VOUT to 1.8 V.
+     - serious
+     - Weak pull-up (PG rises over at least 1 us) and a VOUT pull-down in bruma_pwr.
+     - wake_peak row, whose bench powers down and wakes a second time.
+   * - R6
+     - The drawn core has no configuration that runs DRC, LVS and extraction.
+     - serious
+     - A configuration of kind analog for bruma_core once it is drawn.
+     - Pending: the drawn core and its configuration.
+   * - R7
+     - The CPU budget counted only the wake runs.
+     - minor
+     - Every bench is counted and timed.
+     - benches/run_times.rst and the CI log.
+   * - R8
+     - The sequencer draws no current in d_cosim, while its flip-flops at 50 MHz would break
+       the power-down row.
+     - minor
+     - Clock gated in power-down and after READY; Liberty leakage added to iq and ipd.
+     - iq and power_down rows, which print the logic part apart.
+   * - R9
+     - The error amplifier's upper swing was short of the larger pass device's Vsg at ff_hot.
+     - minor
+     - Upper swing to VIN - 0.2 V.
+     - pm and function rows at ff_hot, 0.1 mA.
+   * - C1
+     - EN held high while VIN ramps leaves the flip-flops in any state with no reset, and
+       READY can rise with the output off.
+     - serious
+     - VIN power-on reset (bruma_por) ANDed with EN ahead of the reset synchroniser.
+     - por_wake rows (benches/porwake.sp) in the project's own configuration.
+   * - C2
+     - In power-down the soft-start resistor still ties VREF to the discharged VREF_SS and
+       draws about 1.4 uA from the reference.
+     - serious
+     - Series switch in the soft-start path, open while SS_EN is low. The pd bench counts the
+       VREF pin current.
+     - power_down row (ipd_ua includes the VREF current).
+   * - C3
+     - The logic's supply current was left out of the power-down figure and alone can use up
+       the 1 uA.
+     - serious
+     - CLK ANDed with EN at the pin, so nothing behind it toggles in power-down. The
+       sequencer's Liberty leakage at ff_hot is added to ipd_ua.
+     - power_down row (ipd_logic_ua is printed apart).
