@@ -6,3 +6,8 @@
 .csparam vout_tol=0.028
 .csparam rs_ohm=183.9k
 .csparam ibias_half=0.195u
+
+* INTEGRATION
+* Trapezoidal integration lets drain currents drift slowly at fixed bias with
+* these models, so transients use Gear
+.option method=gear

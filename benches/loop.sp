@@ -16,7 +16,7 @@ VPROBE fb_ea fb DC 0 AC 1
 IPROBE 0 fb DC 0 AC 0
 
 * LOAD
-ILOAD vout 0 {iload}
+ILOAD vout 0 DC {iload} AC 0
 CLOAD vout 0 {cload}
 
 .control
@@ -31,13 +31,19 @@ else
   ac dec 40 1 1g
   let v_return = v(fb)
   let v_forward = v(fb_ea)
-  let beta = v(fb) / v(vout)
-  wrdata tian_voltage.dat v_return v_forward beta
+  wrdata tian_voltage.dat v_return v_forward
   alter VPROBE acmag = 0
   alter IPROBE acmag = 1
   ac dec 40 1 1g
   let i_forward = -i(vprobe)
   wrdata tian_current.dat i_forward
+
+  * divider gain with the amplifier input on it, driven from the output
+  alter IPROBE acmag = 0
+  alter ILOAD acmag = 1
+  ac dec 40 1 1g
+  let beta = v(fb) / v(vout)
+  wrdata divider.dat beta
 end
 .endc
 .end

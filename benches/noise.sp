@@ -16,7 +16,6 @@ ILOAD vout 0 {iload}
 CLOAD vout 0 0
 
 .control
-save vout xldo.xcore.xbias.rs
 op
 let vout_op_v = v(vout)
 let ibias_ua = v(xldo.xcore.xbias.rs) / rs_ohm * 1e6

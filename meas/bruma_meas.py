@@ -202,3 +202,4 @@ def undershoot(time, value, t_before, t_start, t_end):
     before = float(np.interp(t_before, time, value))
     window = (time >= t_start) & (time <= t_end)
     return before - float(np.min(value[window]))
+

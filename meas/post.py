@@ -7,27 +7,31 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+import numpy as np  # noqa: E402
+
 from meas.bruma_meas import (MeasureError, gain_margin_db, integrated_noise, phase_margin,  # noqa: E402
-                             psrr_db, read_wrdata, settling_time, tian_loop_gain, undershoot)
+                             psrr_db, read_wrdata, settling_time, tian_loop_gain, undershoot,
+                             unwrapped_phase_deg)
 
 VOUT_NOMINAL = 1.40
 
 
 def loop(folder):
-    freq, (v_return, v_forward, beta) = read_wrdata(folder / "tian_voltage.dat", 3, True)
+    freq, (v_return, v_forward) = read_wrdata(folder / "tian_voltage.dat", 2, True)
     freq_i, (i_forward,) = read_wrdata(folder / "tian_current.dat", 1, True)
-    if len(freq_i) != len(freq) or abs(freq_i[-1] / freq[-1] - 1) > 1e-9:
-        raise MeasureError("the two Tian runs are on different sweeps")
+    freq_b, (beta,) = read_wrdata(folder / "divider.dat", 1, True)
+    if not (np.array_equal(freq_i, freq) and np.array_equal(freq_b, freq)):
+        raise MeasureError("the loop bench's AC runs are on different sweeps")
     gain = tian_loop_gain(v_return, v_forward, i_forward)
     pm, ugb = phase_margin(freq, gain)
     figures = {"pm_deg": pm, "ugb_mhz": ugb / 1e6}
     margin = gain_margin_db(freq, gain)
     if margin is not None:
         figures["gm_db"] = margin
-    # divider flatness at the UGB and a decade above it
+    # divider gain and phase at the UGB and a decade above it
     for name, f in (("beta_ugb", ugb), ("beta_10ugb", 10 * ugb)):
-        if f <= freq[-1]:
-            figures[name + "_db"] = -psrr_db(freq, beta, f)
+        figures[name + "_db"] = -psrr_db(freq, beta, f)
+        figures[name + "_deg"] = float(np.interp(np.log10(f), np.log10(freq), unwrapped_phase_deg(beta)))
     return figures
 
 
@@ -44,11 +48,12 @@ def noise(folder):
 def step(folder):
     time, (vout,) = read_wrdata(folder / "step_response.dat", 1, False)
     # the load rises from 20 us to 21 us and falls from 30 us to 31 us
-    final = float(vout[(time >= 29e-6) & (time <= 30e-6)].mean())
+    high = time < 30e-6
+    final = float(vout[(time >= 29e-6) & high].mean())
     return {
         "undershoot_mv": undershoot(time, vout, 19.9e-6, 20e-6, 30e-6) * 1e3,
-        "settle_us": settling_time(time, vout, 20e-6, final, 0.01 * final) * 1e6,
-        "overshoot_mv": -undershoot(time, -vout, 29.9e-6, 30e-6, 40e-6) * 1e3,
+        "settle_us": settling_time(time[high], vout[high], 20e-6, final, 0.01 * final) * 1e6,
+        "overshoot_mv": undershoot(time, -vout, 29.9e-6, 30e-6, 40e-6) * 1e3,
     }
 
 

@@ -1,0 +1,64 @@
+Design notes
+============
+
+Each note is a failure met while the first cut was designed, with its cause and the fix. Figures
+come from block benches on the schematic, at the corner named.
+
+Bias
+----
+
+- **Slow start from a kick into the NMOS gate.** Start-up took 1.2 us, because the kick current
+  through Rs slewed the large PMOS gate. The kick now pulls the PMOS gate down, and the core
+  reaches 95% in 0.36 to 0.48 us.
+- **A kick between the two gates stalled at ss_cold.** It left the core at 50 nA after 4 us. Dropped
+  for the PMOS-gate kick.
+- **Small units lost supply rejection.** Units small enough to start fast moved the core current
+  by 3% and the IBP outputs by 9% from 1.65 to 1.98 V. Self-cascoded NMOS units with an lvt upper
+  device bring that to 0.3% and 1%.
+- **IBP mirrored from the core diode matched poorly.** Sigma was 15%. IBP now has its own larger
+  sink reference, with 7% sigma.
+- **Arming switch leaked while running.** At W = 1 um, L = 0.15 um it leaked 89 nA at ff_hot.
+  W = 0.42 um brings that to 6.5 nA. A longer device lost the zero-state pull-up when hot.
+
+Error amplifier and compensation
+--------------------------------
+
+- **gm1 short of 0.25 mS.** The first pair (W = 30 um, L = 0.5 um) gave 0.17 mS at 10 uA, and
+  pfet_01v8_lvt tops out near 20 per volt of gm/Id at that current. The pair is now
+  4 x (W = 45 um, L = 0.35 um) a side at 0.17 to 0.22 mS. With Cc of 9.8 pF the UGB fell to
+  1.06 MHz at ss_hot and PSRR at 10 kHz to 40.4 dB, so Cc is 7.0 pF, which holds the UGB at 1.4 to
+  2.2 MHz. The load-tracking tail was not needed.
+- **PMOS cascode in triode.** The first IBP2 diode left the mirror 0.3 V below VIN, and the output
+  cascode had 57 mV across it at ff_hot, 0.1 mA. A wider diode and mirror raised the DC gain at tt
+  from 77 to 87 dB.
+- **Folded sinks near the edge.** The first cascode bias left them 0.05 V above Vdsat. A longer
+  IBN2 diode (L = 8 um) holds them at 0.21 to 0.30 V.
+
+Pass device, power-down network and power-on reset
+--------------------------------------------------
+
+- **Pass device in triode.** W = 450 um, L = 0.15 um had Vov 0.285 V against Vdsat 0.278 V at
+  5 mA, 0.25 V across it, ss_hot.
+- **Pass device leakage.** W = 700 um, L = 0.15 um was saturated but leaked 38.9 uA at ff_hot with
+  PG at VIN. L = 0.25 um and W = 1,400 um leak 1.6 nA and stay saturated (Vov 0.16 V at ss_hot).
+  The cost is a PG load of 1.35 to 2.0 pF and gm2 of 1.9 mS at 0.1 mA, 100 C, below the 2.4 mS of
+  the plan. Rz x gm2 is still at least 4.9 at every corner.
+- **Bypass switch leakage from VREF.** A low-Vt transmission gate drew about 20 uA from VREF in
+  power-down at ff_hot, and an L = 0.15 um one 6.6 uA. The bypass is an NMOS alone, because a PMOS
+  hardly conducts at 0.70 V.
+- **Bypass charge injection.** A W = 8 um, L = 0.5 um switch injected 4.6 to 7.4 mV onto VREF_SS.
+  W = 5 um, L = 0.35 um with an equal shorted dummy brings it to 1.3 mV or less.
+- **Soft-start margin.** A 39 x 39 um Css gave a 0.889 us time constant at ss_hot. 37 x 37 um gives
+  0.81 us.
+- **Early power-on reset after a short drop.** A strong detector NMOS released 3.5 us before VIN
+  reached 1.4 V at ss_hot. A weaker NMOS and a low-Vt discharge diode fix this.
+
+Benches
+-------
+
+- **Trapezoidal drift.** With the default integration a diode-connected nfet held at a fixed bias
+  drifted from 2.41 to 2.01 uA over 3 us at ss_hot, and the bias outputs looked as if they took
+  3 us to settle. Gear integration holds the operating point, so every bench sets it.
+- **Divider gain read in the Tian run.** Read in the voltage-injection run, v(FB)/v(VOUT) carries
+  the probe's drive into the input gate and showed +8 dB at ten times the UGB. The loop bench reads
+  the divider in a third AC run driven from the output instead.
