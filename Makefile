@@ -4,7 +4,7 @@ LIB_tt = $(LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
 LIB_ff_hot = $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 SEQ = build/seq
 
-.PHONY: all test wake signoff clean
+.PHONY: all setup test wake signoff crossings clean
 
 all: $(SEQ)/bruma_seq.vvp $(SEQ)/logic_leakage_tt.txt $(SEQ)/logic_leakage_ff_hot.txt
 
@@ -24,14 +24,32 @@ $(SEQ)/bruma_seq_%.json: rtl/bruma_seq.sv
 $(SEQ)/logic_leakage_%.txt: $(SEQ)/bruma_seq_%.json scripts/logic_leakage.py
 	$(PYTHON) scripts/logic_leakage.py $< $(LIB_$*) > $@
 
-test: all
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: setup all
 	$(PYTHON) -m pytest -q tests
 
-wake: all
+wake: setup all
 	signoff sim signoff/bruma.toml wake --corner tt --at iload=5m --at cload=100p
 
-signoff: all
+signoff: setup all
 	signoff run signoff/bruma.toml
+
+# CORNER CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges,
+# outside CI. The log is kept in build/crossings.log.
+CROSSINGS = ff_hot_1v65 ss_hot_passives_low ff_hot_passives_high ss_cold_passives_low
+CROSSING_RUNS = "loop --at iload=100u --at cload=100p" "loop --at iload=5m --at cload=0" \
+  "psrr --at iload=5m" "noise --at iload=5m" "step --at cload=100p" \
+  "dropout --at vdd=1.65 --at iload=5m --samples 0" "bias"
+
+crossings: setup all
+	rm -f build/crossings.log
+	for corner in $(CROSSINGS); do for run in $(CROSSING_RUNS); do \
+	  signoff sim benches/crossings.toml $$run --corner $$corner --out build/crossings/$$corner \
+	    2>&1 | grep -v "^Not a sign-off" | tee -a build/crossings.log; \
+	done; done
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 BRUMA loop gain at FB by Tian's method
 .include $ROOT/benches/bruma_bench.inc
 .include $ROOT/cells/bruma_core.spice
+.csparam cload_f={cload}
 
 * SUPPLY AND REFERENCE
 VIN vin 0 {vdd}
@@ -20,18 +21,33 @@ ILOAD vout 0 DC {iload} AC 0
 CLOAD vout 0 {cload}
 
 .control
-save vout fb fb_ea xcore.xbias.rs vprobe#branch
+save vout fb fb_ea xcore.xbias.rs xcore.xea.foldp xcore.xea.mirror vprobe#branch
 op
+
+* pole and zero estimates from the operating point of the pass device and Rz, Cc
+let gm2 = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]
+let c1 = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cgg]
+let c2 = cload_f + @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cgd] + @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cbd]
+let rz = @r.xcore.xcomp.xrz.x0.rhead[resistance] + @r.xcore.xcomp.xrz.x0.rbody[resistance]
+let cc = @c.xcore.xcomp.xcc.c1[capacitance]
+let rz_gm2 = rz * gm2
+let zero_mhz = 1 / (2 * pi * cc * (rz - 1 / gm2)) / 1e6
+let p2_mhz = gm2 / (2 * pi * (c1 + c2 + c1 * c2 / cc)) / 1e6
+let p_rzc1_mhz = 1 / (2 * pi * rz * c1) / 1e6
 let vout_op_v = v(vout)
 let ibias_ua = v(xcore.xbias.rs) / rs_ohm * 1e6
 print vout_op_v ibias_ua
 if abs(vout_op_v - vout_nom) > vout_tol | ibias_ua < ibias_half * 1e6
   echo "BRUMA not alive"
 else
+  print rz_gm2 zero_mhz p2_mhz p_rzc1_mhz
   ac dec 40 1 1g
   let v_return = v(fb)
   let v_forward = v(fb_ea)
   wrdata tian_voltage.dat v_return v_forward
+  let v_fold = v(xcore.xea.foldp)
+  let v_mirror = v(xcore.xea.mirror)
+  wrdata amplifier_nodes.dat v_forward v_fold v_mirror
   alter VPROBE acmag = 0
   alter IPROBE acmag = 1
   ac dec 40 1 1g

@@ -25,12 +25,12 @@ CLOAD vout 0 {cload}
 
 .control
 save vout ready xtop.xldo.xcore.xbias.rs
-tran 1n 30u 0 2n
+tran 1n 45u 0 2n
 meas tran m_ready when v(ready)=vhalf rise=1
 meas tran m_vready find v(vout) when v(ready)=vhalf rise=1
-meas tran m_vsettled avg v(vout) from=29u to=30u
-meas tran m_ready_end min v(ready) from=29u to=30u
-meas tran m_rs find v(xtop.xldo.xcore.xbias.rs) at=30u
+meas tran m_vsettled avg v(vout) from=44u to=45u
+meas tran m_ready_end min v(ready) from=44u to=45u
+meas tran m_rs find v(xtop.xldo.xcore.xbias.rs) at=45u
 let ibias_ua = m_rs / rs_ohm * 1e6
 print ibias_ua
 if abs(m_vsettled - vout_nom) > vout_tol | ibias_ua < ibias_half * 1e6 | m_ready_end < vhalf

@@ -13,7 +13,8 @@ XRL1 FB DL VSS sky130_fd_pr__res_high_po_0p69 l=73
 XRL2 DL VSS VSS sky130_fd_pr__res_high_po_0p69 l=73
 
 * FEEDFORWARD
-* Sized for 0.2 pF of error amplifier gate on FB
+* 0.21 pF against about 0.17 pF of input-pair gate and wire on FB. The slight
+* excess lifts the divider gain by 1.5 dB a decade above the UGB and adds about 1 degree of phase margin.
 XCF FB VOUT sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * BLEED
@@ -33,5 +34,7 @@ XMB10 VOUT IBL VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2
 * WIRE LOAD ESTIMATES
 CWOUT VOUT VSS 50f
 CWPG PG VSS 30f
+CWFB FB VSS 20f
+CWIBL IBL VSS 20f
 
 .ends

@@ -71,7 +71,11 @@ Where that is a later part, the pending list names it.
        READY can rise with the output off.
      - serious
      - VIN power-on reset (bruma_por) ANDed with EN ahead of the reset synchroniser.
-     - por_wake rows (benches/porwake.sp) in the project's own configuration.
+     - tests/seq_powerup_tb.sv holds the locked state with EN high and shows the power-on reset
+       pulse clearing it. The por_wake rows of the project's own configuration run the whole macro
+       through a 10 us VIN ramp with EN tied to VIN. They pass with bruma_por removed too, because
+       the sequencer in d_cosim starts in reset, so they show the wake-up works and not that the
+       reset is needed. Slow ramps are open (pending row por_slow_ramp).
    * - C2
      - In power-down the soft-start resistor still ties VREF to the discharged VREF_SS and
        draws about 1.4 uA from the reference.

@@ -203,3 +203,17 @@ def undershoot(time, value, t_before, t_start, t_end):
     window = (time >= t_start) & (time <= t_end)
     return before - float(np.min(value[window]))
 
+
+
+def corner_frequency(freq, response, f_ref, drop_db=3.0):
+    """First frequency above f_ref where |response| has fallen drop_db below its value at f_ref."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude_db = 20 * np.log10(np.abs(np.asarray(response, dtype=complex)))
+    if not freq[0] <= f_ref < freq[-1]:
+        raise MeasureError(f"reference {f_ref:g} Hz is outside the sweep")
+    level = _at_log(freq, magnitude_db, f_ref) - drop_db
+    above = freq > f_ref
+    crossings = [f for k, f in _log_crossings(freq[above], magnitude_db[above], level)]
+    if not crossings:
+        raise MeasureError(f"the response never falls {drop_db:g} dB below its {f_ref:g} Hz value")
+    return crossings[0]

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np  # noqa: E402
 
-from meas.bruma_meas import (MeasureError, gain_margin_db, integrated_noise, phase_margin,  # noqa: E402
+from meas.bruma_meas import (MeasureError, corner_frequency, gain_margin_db, integrated_noise, phase_margin,  # noqa: E402
                              psrr_db, read_wrdata, settling_time, tian_loop_gain, undershoot,
                              unwrapped_phase_deg)
 
@@ -28,6 +28,12 @@ def loop(folder):
     margin = gain_margin_db(freq, gain)
     if margin is not None:
         figures["gm_db"] = margin
+    # folding node: input pair current into 1/gm of its cascode; mirror node:
+    # cascode current into the diode-connected mirror
+    _, (v_input, v_fold, v_mirror) = read_wrdata(folder / "amplifier_nodes.dat", 3, True)
+    figures["p_fold_mhz"] = corner_frequency(freq, v_fold / v_input, 1e4) / 1e6
+    figures["p_mirror_mhz"] = corner_frequency(freq, v_mirror / v_fold, 1e4) / 1e6
+
     # divider gain and phase at the UGB and a decade above it
     for name, f in (("beta_ugb", ugb), ("beta_10ugb", 10 * ugb)):
         figures[name + "_db"] = -psrr_db(freq, beta, f)

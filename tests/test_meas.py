@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from meas.bruma_meas import (MeasureError, gain_margin_db, integrated_noise, phase_margin, settling_time, undershoot,
+from meas.bruma_meas import (MeasureError, corner_frequency, gain_margin_db, integrated_noise, phase_margin, settling_time, undershoot,
                              psrr_db, read_wrdata, tian_loop_gain)
 
 CASES = Path(__file__).parent / "cases"
@@ -217,3 +217,22 @@ def test_undershoot_sign_and_size():
     assert -1e-3 < undershoot(time, overshoot_only, 1.9e-6, 2e-6, 5e-6) <= 0
     with pytest.raises(MeasureError):
         undershoot(time, value, 1.9e-6, 2e-6, 20e-6)
+
+
+# NODE POLES
+
+@pytest.mark.parametrize("pole_hz", [3.3e7, 1.7e8])
+def test_corner_of_one_pole(pole_hz):
+    response = -4.0 / (1 + 1j * FREQ / pole_hz)
+    assert corner_frequency(FREQ, response, 1e3) == pytest.approx(pole_hz, rel=0.01)
+
+
+def test_corner_of_two_poles_is_the_lower_one_shifted():
+    # two equal poles at p reach -3 dB at p sqrt(sqrt(2) - 1)
+    response = 1 / (1 + 1j * FREQ / 1e7) ** 2
+    assert corner_frequency(FREQ, response, 1e3) == pytest.approx(1e7 * math.sqrt(math.sqrt(2) - 1), rel=0.01)
+
+
+def test_corner_missing_fails():
+    with pytest.raises(MeasureError, match="never falls"):
+        corner_frequency(FREQ, np.ones_like(FREQ), 1e3)

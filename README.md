@@ -1,0 +1,87 @@
+# BRUMA
+
+BRUMA is a capless low-dropout regulator hard macro on SKY130. It supplies a quiet 1.40 V at 0.1 to 5 mA to the clock-and-data-recovery VCO of an optical-link receiver, from a 1.65 to 1.98 V input, over a -40 to 100 C junction range, with 0 to 100 pF and no external capacitor on its output. Its output noise is at most 60 uVrms from 10 Hz to 100 kHz. Between bursts it powers down, and a sequencer wakes it on a fixed schedule from a 50 MHz clock.
+
+The loop is a two-stage Miller amplifier. A PMOS-input folded-cascode error amplifier drives the gate (PG) of a pfet_01v8 pass device. Cc (cap_mim_m3_1) in series with the nulling resistor Rz (res_high_po) runs from VOUT to PG. Cc splits the poles, and Rz, above 1/gm of the pass device at its lowest-gm load, keeps the feedforward zero in the left half-plane at every corner.
+
+```
+ VREF --> bruma_pwr --VREF_SS--> INN -+
+                                      +-- bruma_ea --PG--+--> bruma_pass --+--> VOUT
+ FB (divider in bruma_pass) ----> INP -+                  +--- bruma_comp --+
+ bruma_bias --> bias currents of bruma_ea and of the bleed
+ VIN --> bruma_por --POR_N--+
+ EN, CLK --> AND ----------+--> bruma_seq --> buffers --> BIAS_EN, SS_EN, SS_DONE, READY
+```
+
+| Cell | Contents |
+|---|---|
+| cells/bruma_bias.spice | Beta multiplier on a res_high_po source resistor, start-up branch, power-down by BIAS_EN |
+| cells/bruma_ea.spice | PMOS-input folded-cascode error amplifier |
+| cells/bruma_comp.spice | Rz in series with Cc, VOUT to PG |
+| cells/bruma_pass.spice | Pass device, 1:1 divider with a feedforward MIM, 20 uA bleed |
+| cells/bruma_pwr.spice | Gate pull-up, VOUT pull-down, soft-start with its series switch, bypass and discharge |
+| cells/bruma_por.spice | VIN power-on reset |
+| cells/bruma_core.spice | Bias, error amplifier and compensation (the core to be drawn) |
+| cells/bruma_ldo.spice | The analog regulator |
+| cells/bruma.spice | The macro: regulator, power-on reset, clock gate, sequencer and its output buffers |
+| rtl/bruma_seq.sv | Wake-up sequencer |
+
+## Results
+
+Worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification, from the whole `signoff run signoff/bruma.toml` of 2026-12-25 that first met every built row. Every figure is from the schematic, because no layout is drawn yet.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Phase margin, 0.1 and 5 mA, 0 to 100 pF | at least 45 deg | 60.7 deg | ff_hot, 0.1 mA, 100 pF |
+| Output noise, 10 Hz to 100 kHz, 5 mA | at most 60 uVrms | 42.2 uVrms | ss_hot |
+| PSRR at 10 kHz, 5 mA | at least 40 dB | 43.5 dB | ss_cold |
+| PSRR at 1 MHz, 5 mA (stretch) | at least 20 dB | 5.8 dB, not met | ss_cold |
+| Undershoot, 0.1 to 5 mA in 1 us | at most 100 mV | 74.3 mV | ss_hot, 100 pF |
+| Settling to 1% | at most 3 us | 1.01 us | ss_hot, 100 pF |
+| Output at 5 mA, 1.65 V in | at least 1.372 V | 1.3999 V | ss_cold |
+| Same, mean minus 3 sigma of 30 mismatch samples | at least 1.372 V | 1.3865 V | tt |
+| Power-down release to READY | at most 10 us | 7.73 us | every corner |
+| Output error when READY rises | at most 1% | 0.0001% | ss_cold |
+| Highest output during wake-up and power-down | at most 1.47 V | 1.404 V | ff_hot, 0 pF, 5 mA |
+| Output after a sequenced wake-up, tt | 1.386 to 1.414 V | 1.4000 to 1.4003 V | tt |
+| Output after a sequenced wake-up | 1.372 to 1.428 V | 1.3999 to 1.4005 V | every corner |
+| Bias start-up to within 5% | at most 1 us | 0.48 us | ss_hot |
+| Quiescent current, no load, tt | at most 120 uA | 79.4 uA | tt |
+| Power-down current, ff_hot (stretch) | at most 1 uA | 0.39 uA, of which 0.38 uA is the Liberty estimate of the sequencer | ff_hot |
+
+The model agreement, logic bench, reset test and flow rows have no bench yet and stand in signoff/pending.
+
+## Pins
+
+| Pin | Direction | Range |
+|---|---|---|
+| VIN | supply | 1.65 to 1.98 V, for every block and the sequencer |
+| VSS | ground | |
+| VOUT | output | 1.40 V, 0.1 to 5 mA, 0 to 100 pF |
+| VREF | analog input | 0.70 V through a source impedance of up to 10 kOhm. No current flows in power-down |
+| CLK | digital input | 50 MHz, 0 to VIN. Gated by EN at the pin |
+| EN | digital input | High runs the regulator, low powers it down. Asynchronous, and may be high while VIN ramps |
+| READY | digital output | High once the output is within 1% |
+
+## Wake-up
+
+EN low, or the power-on reset while VIN is not valid, holds the sequencer in reset, the bias off, PG pulled to VIN, VOUT pulled down, VREF_SS discharged and READY low. The reset is released through a two-stage synchroniser. The sequencer then raises BIAS_EN, waits 64 clocks, raises SS_EN (VREF_SS charges from VREF through the soft-start resistor), waits 256 clocks, raises SS_DONE (the bypass shorts the soft-start resistor) and raises READY 64 clocks later, 7.74 us after EN. The clock is stopped by EN at the pin and by a latch-based gate once READY is up.
+
+## Running it
+
+Two commands do the whole set-up on a fresh machine with the image's ngspice, Icarus Verilog, Yosys and sky130A kit. The first runs the main job, the whole macro waking, powering down and waking again at the typical corner with 5 mA and 100 pF. The second runs the tests of the measurement code.
+
+    make wake
+    make test
+
+The project needs the sign-off tool `signoff`, which judges every row of the specification at every corner:
+
+    make signoff
+
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists every part not built yet. `.ci/run` builds everything, runs the tests and runs `signoff run` on each configuration in signoff/.
+
+## Documents
+
+- doc/design_review.rst: the plan review, with the run or test that covers each finding.
+- doc/design_notes.rst: design failures met so far, with cause and fix.
+- benches/run_times.rst: the run time of each bench at the typical corner.
