@@ -32,11 +32,11 @@ Worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification,
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| Phase margin, 0.1 and 5 mA, 0 to 100 pF | at least 45 deg | 60.7 deg | ff_hot, 0.1 mA, 100 pF |
+| Phase margin, 0.1 and 5 mA, 0 to 100 pF | at least 45 deg | 60.2 deg | ff_hot, 0.1 mA, 100 pF |
 | Output noise, 10 Hz to 100 kHz, 5 mA | at most 60 uVrms | 42.2 uVrms | ss_hot |
 | PSRR at 10 kHz, 5 mA | at least 40 dB | 43.5 dB | ss_cold |
-| PSRR at 1 MHz, 5 mA (stretch) | at least 20 dB | 5.8 dB, not met | ss_cold |
-| Undershoot, 0.1 to 5 mA in 1 us | at most 100 mV | 74.3 mV | ss_hot, 100 pF |
+| PSRR at 1 MHz, 5 mA (stretch) | at least 20 dB | 5.7 dB, not met | ss_cold |
+| Undershoot, 0.1 to 5 mA in 1 us | at most 100 mV | 74.7 mV | ss_hot, 100 pF |
 | Settling to 1% | at most 3 us | 1.01 us | ss_hot, 100 pF |
 | Output at 5 mA, 1.65 V in | at least 1.372 V | 1.3999 V | ss_cold |
 | Same, mean minus 3 sigma of 30 mismatch samples | at least 1.372 V | 1.3865 V | tt |
@@ -48,6 +48,9 @@ Worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification,
 | Bias start-up to within 5% | at most 1 us | 0.48 us | ss_hot |
 | Quiescent current, no load, tt | at most 120 uA | 79.4 uA | tt |
 | Power-down current, ff_hot (stretch) | at most 1 uA | 0.39 uA, of which 0.38 uA is the Liberty estimate of the sequencer | ff_hot |
+
+| Output after a 10 us VIN ramp with EN tied to VIN (own row) | 1.372 to 1.428 V | 1.4002 to 1.4005 V | every corner |
+| Output error when READY rises after that ramp (own row) | at most 1% | 0% | every corner |
 
 The model agreement, logic bench, reset test and flow rows have no bench yet and stand in signoff/pending.
 
@@ -84,4 +87,5 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 
 - doc/design_review.rst: the plan review, with the run or test that covers each finding.
 - doc/design_notes.rst: design failures met so far, with cause and fix.
+- doc/corner_crossings.rst: the shortest benches at the crossings of the specification's ranges.
 - benches/run_times.rst: the run time of each bench at the typical corner.
