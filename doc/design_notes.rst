@@ -50,6 +50,8 @@ Pass device, power-down network and power-on reset
   W = 5 um, L = 0.35 um with an equal shorted dummy brings it to 1.3 mV or less.
 - **Soft-start margin.** A 39 x 39 um Css gave a 0.889 us time constant at ss_hot. 37 x 37 um gives
   0.81 us.
+- **Power-on reset too short at ff_hot.** Its delay after a 1 us ramp was 1.0 us there. A larger
+  delay capacitor gives 1.45 us.
 - **Early power-on reset after a short drop.** A strong detector NMOS released 3.5 us before VIN
   reached 1.4 V at ss_hot. A weaker NMOS and a low-Vt discharge diode fix this.
 
@@ -59,6 +61,9 @@ Benches
 - **Trapezoidal drift.** With the default integration a diode-connected nfet held at a fixed bias
   drifted from 2.41 to 2.01 uA over 3 us at ss_hot, and the bias outputs looked as if they took
   3 us to settle. Gear integration holds the operating point, so every bench sets it.
+- **Power-on wake cut short at ss_cold.** The power-on reset holds about 20 us after VIN reaches
+  1.4 V at ss_cold, so READY came after the end of a 30 us porwake run and the run gave no figure.
+  The run is 45 us long now.
 - **Divider gain read in the Tian run.** Read in the voltage-injection run, v(FB)/v(VOUT) carries
   the probe's drive into the input gate and showed +8 dB at ten times the UGB. The loop bench reads
   the divider in a third AC run driven from the output instead.
