@@ -47,7 +47,7 @@ else
   wrdata tian_voltage.dat v_return v_forward
   let v_fold = v(xcore.xea.foldp)
   let v_mirror = v(xcore.xea.mirror)
-  wrdata amplifier_nodes.dat v_forward v_fold v_mirror
+  wrdata amplifier_nodes.dat v_fold v_mirror
   alter VPROBE acmag = 0
   alter IPROBE acmag = 1
   ac dec 40 1 1g

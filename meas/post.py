@@ -13,9 +13,6 @@ from meas.bruma_meas import (MeasureError, corner_frequency, gain_margin_db, int
                              psrr_db, read_wrdata, settling_time, tian_loop_gain, undershoot,
                              unwrapped_phase_deg)
 
-VOUT_NOMINAL = 1.40
-
-
 def loop(folder):
     freq, (v_return, v_forward) = read_wrdata(folder / "tian_voltage.dat", 2, True)
     freq_i, (i_forward,) = read_wrdata(folder / "tian_current.dat", 1, True)
@@ -28,10 +25,14 @@ def loop(folder):
     margin = gain_margin_db(freq, gain)
     if margin is not None:
         figures["gm_db"] = margin
-    # folding node: input pair current into 1/gm of its cascode; mirror node:
-    # cascode current into the diode-connected mirror
-    _, (v_input, v_fold, v_mirror) = read_wrdata(folder / "amplifier_nodes.dat", 3, True)
-    figures["p_fold_mhz"] = corner_frequency(freq, v_fold / v_input, 1e4) / 1e6
+    # Folding node: input pair current into 1/gm of its cascode. The pair's
+    # gate-drain capacitance feeds INP forward onto this node and lifts the
+    # corner above the pole itself, so p_fold_mhz is an upper estimate.
+    # Mirror node: cascode current into the diode-connected mirror.
+    freq_n, (v_fold, v_mirror) = read_wrdata(folder / "amplifier_nodes.dat", 2, True)
+    if not np.array_equal(freq_n, freq):
+        raise MeasureError("the loop bench's AC runs are on different sweeps")
+    figures["p_fold_mhz"] = corner_frequency(freq, v_fold / v_forward, 1e4) / 1e6
     figures["p_mirror_mhz"] = corner_frequency(freq, v_mirror / v_fold, 1e4) / 1e6
 
     # divider gain and phase at the UGB and a decade above it
