@@ -25,10 +25,8 @@ def loop(folder):
     margin = gain_margin_db(freq, gain)
     if margin is not None:
         figures["gm_db"] = margin
-    # Folding node: input pair current into 1/gm of its cascode. The pair's
-    # gate-drain capacitance feeds INP forward onto this node and lifts the
-    # corner above the pole itself, so p_fold_mhz is an upper estimate.
-    # Mirror node: cascode current into the diode-connected mirror.
+    # folding node: input pair current into 1/gm of its cascode; mirror node:
+    # cascode current into the diode-connected mirror
     freq_n, (v_fold, v_mirror) = read_wrdata(folder / "amplifier_nodes.dat", 2, True)
     if not np.array_equal(freq_n, freq):
         raise MeasureError("the loop bench's AC runs are on different sweeps")
