@@ -81,6 +81,8 @@ The project needs the sign-off tool `signoff`, which judges every row of the spe
 
     make signoff
 
+`make crossings` runs the shortest benches at the corner crossings outside CI.
+
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists every part not built yet. `.ci/run` builds everything, runs the tests and runs `signoff run` on each configuration in signoff/.
 
 ## Documents
