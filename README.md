@@ -68,7 +68,7 @@ The model agreement, logic bench, reset test and flow rows have no bench yet and
 
 ## Wake-up
 
-EN low, or the power-on reset while VIN is not valid, holds the sequencer in reset, the bias off, PG pulled to VIN, VOUT pulled down, VREF_SS discharged and READY low. The reset is released through a two-stage synchroniser. The sequencer then raises BIAS_EN, waits 64 clocks, raises SS_EN (VREF_SS charges from VREF through the soft-start resistor), waits 256 clocks, raises SS_DONE (the bypass shorts the soft-start resistor) and raises READY 64 clocks later, 7.74 us after EN. The clock is stopped by EN at the pin and by a latch-based gate once READY is up.
+EN low, or the power-on reset while VIN is not valid, holds the sequencer in reset, the bias off, PG pulled to VIN, VOUT pulled down, VREF_SS discharged and READY low. The reset is released through a two-stage synchroniser. The sequencer then raises BIAS_EN, waits 64 clocks, raises SS_EN (VREF_SS charges from VREF through the soft-start resistor), waits 256 clocks, raises SS_DONE (the bypass shorts the soft-start resistor) and raises READY 64 clocks later, 7.73 us after EN (wake bench, schematic). The clock is stopped by EN at the pin and by a latch-based gate once READY is up.
 
 ## Running it
 
