@@ -105,7 +105,7 @@ def phase_margin(freq, loop_gain):
         raise MeasureError(f"loop gain at {freq[0]:g} Hz has phase {phase[0]:.0f} deg: positive feedback")
     if magnitude_db[0] <= 0:
         raise MeasureError("loop gain is below 0 dB at the lowest frequency")
-    crossings = [(k, f) for k, f in _log_crossings(freq, magnitude_db, 0.0)]
+    crossings = _log_crossings(freq, magnitude_db, 0.0)
     if not crossings:
         raise MeasureError("loop gain never crosses 0 dB")
     margins = [(180.0 + _at_log(freq, phase, f), f) for _, f in crossings]
@@ -126,13 +126,19 @@ def gain_margin_db(freq, loop_gain):
 
 # SUPPLY REJECTION
 
-def psrr_db(freq, vout_over_vin, f):
-    """PSRR in dB (positive where the output moves less than the supply) at f."""
+def gain_at(freq, response, f):
+    """Gain in dB and phase in degrees of a response at f, interpolated on log frequency."""
     freq = np.asarray(freq, dtype=float)
     if not freq[0] <= f <= freq[-1]:
         raise MeasureError(f"{f:g} Hz is outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
-    gain_db = 20 * np.log10(np.abs(np.asarray(vout_over_vin, dtype=complex)))
-    return -_at_log(freq, gain_db, f)
+    response = np.asarray(response, dtype=complex)
+    gain_db = 20 * np.log10(np.abs(response))
+    return _at_log(freq, gain_db, f), _at_log(freq, unwrapped_phase_deg(response), f)
+
+
+def psrr_db(freq, vout_over_vin, f):
+    """PSRR in dB (positive where the output moves less than the supply) at f."""
+    return -gain_at(freq, vout_over_vin, f)[0]
 
 
 # NOISE
@@ -204,7 +210,6 @@ def undershoot(time, value, t_before, t_start, t_end):
     return before - float(np.min(value[window]))
 
 
-
 def corner_frequency(freq, response, f_ref, drop_db=3.0):
     """First frequency above f_ref where |response| has fallen drop_db below its value at f_ref."""
     freq = np.asarray(freq, dtype=float)
@@ -213,7 +218,7 @@ def corner_frequency(freq, response, f_ref, drop_db=3.0):
         raise MeasureError(f"reference {f_ref:g} Hz is outside the sweep")
     level = _at_log(freq, magnitude_db, f_ref) - drop_db
     above = freq > f_ref
-    crossings = [f for k, f in _log_crossings(freq[above], magnitude_db[above], level)]
+    crossings = _log_crossings(freq[above], magnitude_db[above], level)
     if not crossings:
         raise MeasureError(f"the response never falls {drop_db:g} dB below its {f_ref:g} Hz value")
-    return crossings[0]
+    return crossings[0][1]

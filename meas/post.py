@@ -9,15 +9,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np  # noqa: E402
 
-from meas.bruma_meas import (MeasureError, corner_frequency, gain_margin_db, integrated_noise, phase_margin,  # noqa: E402
-                             psrr_db, read_wrdata, settling_time, tian_loop_gain, undershoot,
-                             unwrapped_phase_deg)
+from meas.bruma_meas import (MeasureError, corner_frequency, gain_at, gain_margin_db,  # noqa: E402
+                             integrated_noise, phase_margin, psrr_db, read_wrdata, settling_time,
+                             tian_loop_gain, undershoot)
+
 
 def loop(folder):
     freq, (v_return, v_forward) = read_wrdata(folder / "tian_voltage.dat", 2, True)
+    freq_n, (v_fold, v_mirror) = read_wrdata(folder / "amplifier_nodes.dat", 2, True)
     freq_i, (i_forward,) = read_wrdata(folder / "tian_current.dat", 1, True)
     freq_b, (beta,) = read_wrdata(folder / "divider.dat", 1, True)
-    if not (np.array_equal(freq_i, freq) and np.array_equal(freq_b, freq)):
+    if not all(np.array_equal(other, freq) for other in (freq_n, freq_i, freq_b)):
         raise MeasureError("the loop bench's AC runs are on different sweeps")
     gain = tian_loop_gain(v_return, v_forward, i_forward)
     pm, ugb = phase_margin(freq, gain)
@@ -27,16 +29,12 @@ def loop(folder):
         figures["gm_db"] = margin
     # folding node: input pair current into 1/gm of its cascode; mirror node:
     # cascode current into the diode-connected mirror
-    freq_n, (v_fold, v_mirror) = read_wrdata(folder / "amplifier_nodes.dat", 2, True)
-    if not np.array_equal(freq_n, freq):
-        raise MeasureError("the loop bench's AC runs are on different sweeps")
     figures["p_fold_mhz"] = corner_frequency(freq, v_fold / v_forward, 1e4) / 1e6
     figures["p_mirror_mhz"] = corner_frequency(freq, v_mirror / v_fold, 1e4) / 1e6
 
     # divider gain and phase at the UGB and a decade above it
     for name, f in (("beta_ugb", ugb), ("beta_10ugb", 10 * ugb)):
-        figures[name + "_db"] = -psrr_db(freq, beta, f)
-        figures[name + "_deg"] = float(np.interp(np.log10(f), np.log10(freq), unwrapped_phase_deg(beta)))
+        figures[name + "_db"], figures[name + "_deg"] = gain_at(freq, beta, f)
     return figures
 
 

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from meas.bruma_meas import (MeasureError, corner_frequency, gain_margin_db, integrated_noise, phase_margin, settling_time, undershoot,
+from meas.bruma_meas import (MeasureError, corner_frequency, gain_at, gain_margin_db, integrated_noise, phase_margin, settling_time, undershoot,
                              psrr_db, read_wrdata, tian_loop_gain)
 
 CASES = Path(__file__).parent / "cases"
@@ -129,6 +129,12 @@ def test_psrr_first_order():
     assert psrr_db(FREQ, ratio, 1e4) == pytest.approx(40 - 10 * math.log10(1.01), abs=0.05)
     assert psrr_db(FREQ, ratio, 1e6) == pytest.approx(40 - 10 * math.log10(101), abs=0.05)
     assert psrr_db(FREQ, 2 * ratio, 1e4) == pytest.approx(psrr_db(FREQ, ratio, 1e4) - 6.02, abs=0.01)
+
+
+def test_gain_and_phase_of_one_pole():
+    gain_db, phase_deg = gain_at(FREQ, 0.5 / (1 + 1j * FREQ / 1e6), 1e6)
+    assert gain_db == pytest.approx(-6.02 - 3.01, abs=0.01)
+    assert phase_deg == pytest.approx(-45, abs=0.1)
 
 
 def test_psrr_outside_sweep_fails():
