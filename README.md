@@ -49,6 +49,10 @@ Worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification,
 | Quiescent current, no load, tt | at most 120 uA | 79.4 uA | tt |
 | Power-down current, ff_hot (stretch) | at most 1 uA | 0.39 uA, of which 0.38 uA is the Liberty estimate of the sequencer | ff_hot |
 
+Two rows of the project's own, from the same run, wake the whole macro through a 10 us VIN ramp with EN tied to VIN:
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
 | Output after a 10 us VIN ramp with EN tied to VIN (own row) | 1.372 to 1.428 V | 1.4002 to 1.4005 V | every corner |
 | Output error when READY rises after that ramp (own row) | at most 1% | 0% | every corner |
 
