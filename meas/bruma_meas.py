@@ -91,6 +91,10 @@ def _at_log(freq, values, f):
     return float(np.interp(math.log10(f), np.log10(freq), values))
 
 
+def _magnitude_db(response):
+    return 20 * np.log10(np.abs(np.asarray(response, dtype=complex)))
+
+
 def phase_margin(freq, loop_gain):
     """Worst phase margin over every 0 dB crossing, with the UGB there.
 
@@ -99,7 +103,7 @@ def phase_margin(freq, loop_gain):
     """
     freq = np.asarray(freq, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
-    magnitude_db = 20 * np.log10(np.abs(loop_gain))
+    magnitude_db = _magnitude_db(loop_gain)
     phase = unwrapped_phase_deg(loop_gain)
     if abs(phase[0]) > 135:
         raise MeasureError(f"loop gain at {freq[0]:g} Hz has phase {phase[0]:.0f} deg: positive feedback")
@@ -120,7 +124,7 @@ def gain_margin_db(freq, loop_gain):
     crossings = _log_crossings(freq, phase, -180.0)
     if not crossings:
         return None
-    magnitude_db = 20 * np.log10(np.abs(loop_gain))
+    magnitude_db = _magnitude_db(loop_gain)
     return -_at_log(freq, magnitude_db, crossings[0][1])
 
 
@@ -131,9 +135,7 @@ def gain_at(freq, response, f):
     freq = np.asarray(freq, dtype=float)
     if not freq[0] <= f <= freq[-1]:
         raise MeasureError(f"{f:g} Hz is outside the sweep {freq[0]:g} to {freq[-1]:g} Hz")
-    response = np.asarray(response, dtype=complex)
-    gain_db = 20 * np.log10(np.abs(response))
-    return _at_log(freq, gain_db, f), _at_log(freq, unwrapped_phase_deg(response), f)
+    return _at_log(freq, _magnitude_db(response), f), _at_log(freq, unwrapped_phase_deg(response), f)
 
 
 def psrr_db(freq, vout_over_vin, f):
@@ -213,7 +215,7 @@ def undershoot(time, value, t_before, t_start, t_end):
 def corner_frequency(freq, response, f_ref, drop_db=3.0):
     """First frequency above f_ref where |response| has fallen drop_db below its value at f_ref."""
     freq = np.asarray(freq, dtype=float)
-    magnitude_db = 20 * np.log10(np.abs(np.asarray(response, dtype=complex)))
+    magnitude_db = _magnitude_db(response)
     if not freq[0] <= f_ref < freq[-1]:
         raise MeasureError(f"reference {f_ref:g} Hz is outside the sweep")
     level = _at_log(freq, magnitude_db, f_ref) - drop_db

@@ -7,8 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from meas.bruma_meas import (MeasureError, corner_frequency, gain_at, gain_margin_db, integrated_noise, phase_margin, settling_time, undershoot,
-                             psrr_db, read_wrdata, tian_loop_gain)
+from meas.bruma_meas import (MeasureError, corner_frequency, gain_at, gain_margin_db, integrated_noise,  # noqa: E402
+                             phase_margin, psrr_db, read_wrdata, settling_time, tian_loop_gain, undershoot)
 
 CASES = Path(__file__).parent / "cases"
 FREQ = np.logspace(0, 9, 901)
