@@ -3,10 +3,19 @@ LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 LIB_tt = $(LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
 LIB_ff_hot = $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 SEQ = build/seq
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all setup test wake signoff crossings clean
+.PHONY: all setup test wake signoff crossings layout clean
 
-all: $(SEQ)/bruma_seq.vvp $(SEQ)/logic_leakage_tt.txt $(SEQ)/logic_leakage_ff_hot.txt
+all: $(SEQ)/bruma_seq.vvp $(SEQ)/logic_leakage_tt.txt $(SEQ)/logic_leakage_ff_hot.txt layout
+
+# DRAWN CORE
+# $PYTHON_EXE is the kit tools' Python, which has the klayout module
+layout: build/layout/bruma_core.gds
+
+build/layout/bruma_core.gds: layout/bruma_core.py layout/devices.py layout/plan.py
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/bruma_core.py $@
 
 # SEQUENCER FOR D_COSIM
 $(SEQ)/bruma_seq.vvp: benches/bruma_seq_cosim.sv rtl/bruma_seq.sv
@@ -34,6 +43,7 @@ wake: setup all
 	signoff sim signoff/bruma.toml wake --corner tt --at iload=5m --at cload=100p
 
 signoff: setup all
+	signoff run signoff/bruma_core.toml
 	signoff run signoff/bruma.toml
 
 # CORNER CROSSINGS

@@ -1,7 +1,6 @@
 BRUMA bias start-up from power-down
 .include $ROOT/benches/bruma_bench.inc
 .include $ROOT/cells/bruma_core.spice
-.include $ROOT/cells/bruma_ldo.spice
 
 * SUPPLY AND REFERENCE
 VIN vin 0 {vdd}
@@ -20,23 +19,27 @@ VSS_DONE ss_done_s 0 PWL(0 0 9u 0 9.001u {vdd})
 RSS_DONE ss_done_s ss_done_in 50
 XBD ss_done_in 0 0 vin vin ss_done sky130_fd_sc_hd__buf_2
 
-XLDO vin 0 vref vout bias_en ss_en ss_done bruma_ldo
+* REGULATOR
+* bruma_ldo at the top level, so that probes into the core reach its extraction
+XCORE vin 0 bias_en fb vref_ss pg vout ibl bruma_core
+XPASS vin 0 pg vout fb ibl bruma_pass
+XPWR vin 0 pg vout vref vref_ss ss_en ss_done bruma_pwr
 
 * LOAD
 RLOAD vout 0 14k
 CLOAD vout 0 20p
 
 .control
-save vout bias_en xldo.xcore.xbias.rs
+save vout bias_en xcore.xbias.rs
 tran 1n 14u 0 5n
 meas tran m_vout avg v(vout) from=13u to=14u
-meas tran m_rs find v(xldo.xcore.xbias.rs) at=14u
+meas tran m_rs find v(xcore.xbias.rs) at=14u
 let ibias_ua = m_rs / rs_ohm * 1e6
 print ibias_ua
 if abs(m_vout - vout_nom) > vout_tol | ibias_ua < ibias_half * 1e6
   echo "BRUMA not alive"
 else
-  let bias_current = v(xldo.xcore.xbias.rs) / rs_ohm
+  let bias_current = v(xcore.xbias.rs) / rs_ohm
   wrdata bias_start.dat bias_current
 end
 .endc

@@ -20,12 +20,12 @@ XTOP vin 0 vref vout en clk ready bruma
 CLOAD vout 0 0
 
 .control
-save vout vin#branch vrefs#branch xtop.xldo.xcore.xbias.rs
+save vout vin#branch vrefs#branch @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id]
 tran 1n 16u 0 2n
 meas tran m_vout avg v(vout) from=12u to=16u
-meas tran m_rs find v(xtop.xldo.xcore.xbias.rs) at=16u
+meas tran m_ibl find @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id] at=16u
 meas tran m_ivin avg i(vin) from=12u to=16u
-let ibias_ua = m_rs / rs_ohm * 1e6
+let ibias_ua = m_ibl / ibl_units * 1e6
 print ibias_ua
 if abs(m_vout - vout_nom) > vout_tol | ibias_ua < ibias_half * 1e6
   echo "BRUMA not alive"

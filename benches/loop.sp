@@ -3,6 +3,12 @@ BRUMA loop gain at FB by Tian's method
 .include $ROOT/cells/bruma_core.spice
 .csparam cload_f={cload}
 
+* COMPENSATION AT NOMINAL DRAWN VALUES
+* The extracted core renumbers its devices, so Rz and Cc for the pole estimates come
+* from their drawn sizes and the kit's nominal sheet, end and area figures.
+.csparam rz_ohm={325 * (5 + 0.247) / 0.689 + 345.83 / (0.689 + 0.1558)} $ res_high_po_0p69 l=5, body and head
+.csparam cc_f={2e-15 * (59 + 0.15) * (59 + 0.15)} $ cap_mim_m3_1 W=59 L=59, plate grown 0.15 um
+
 * SUPPLY AND REFERENCE
 VIN vin 0 {vdd}
 VREFS vrefs 0 0.7
@@ -28,8 +34,8 @@ op
 let gm2 = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]
 let c1 = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cgg]
 let c2 = cload_f + @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cgd] + @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cbd]
-let rz = @r.xcore.xcomp.xrz.x0.rhead[resistance] + @r.xcore.xcomp.xrz.x0.rbody[resistance]
-let cc = @c.xcore.xcomp.xcc.c1[capacitance]
+let rz = rz_ohm
+let cc = cc_f
 let rz_gm2 = rz * gm2
 let zero_mhz = 1 / (2 * pi * cc * (rz - 1 / gm2)) / 1e6
 let p2_mhz = gm2 / (2 * pi * (c1 + c2 + c1 * c2 / cc)) / 1e6

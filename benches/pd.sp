@@ -24,15 +24,15 @@ RLOAD vout 0 14k
 CLOAD vout 0 100p
 
 .control
-save vout ready vin#branch vrefs#branch xtop.xldo.xcore.xbias.rs
+save vout ready vin#branch vrefs#branch @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id]
 tran 1n 18u 0 2n
 meas tran m_vout_on avg v(vout) from=9.5u to=10u
-meas tran m_rs find v(xtop.xldo.xcore.xbias.rs) at=10u
+meas tran m_ibl find @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id] at=10u
 meas tran m_vout max v(vout) from=16u to=18u
 meas tran m_ready max v(ready) from=16u to=18u
 meas tran m_ivin avg i(vin) from=16u to=18u
 meas tran m_ivref avg i(vrefs) from=16u to=18u
-let ibias_ua = m_rs / rs_ohm * 1e6
+let ibias_ua = m_ibl / ibl_units * 1e6
 print ibias_ua
 if abs(m_vout_on - vout_nom) > vout_tol | ibias_ua < ibias_half * 1e6
   echo "BRUMA not alive"

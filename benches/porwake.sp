@@ -24,14 +24,14 @@ RLOAD vout 0 {1.4/iload}
 CLOAD vout 0 {cload}
 
 .control
-save vout ready xtop.xldo.xcore.xbias.rs
+save vout ready @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id]
 tran 1n 45u 0 2n
 meas tran m_ready when v(ready)=vhalf rise=1
 meas tran m_vready find v(vout) when v(ready)=vhalf rise=1
 meas tran m_vsettled avg v(vout) from=44u to=45u
 meas tran m_ready_end min v(ready) from=44u to=45u
-meas tran m_rs find v(xtop.xldo.xcore.xbias.rs) at=45u
-let ibias_ua = m_rs / rs_ohm * 1e6
+meas tran m_ibl find @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id] at=45u
+let ibias_ua = m_ibl / ibl_units * 1e6
 print ibias_ua
 if abs(m_vsettled - vout_nom) > vout_tol | ibias_ua < ibias_half * 1e6 | m_ready_end < vhalf
   echo "BRUMA not alive"

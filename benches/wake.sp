@@ -27,7 +27,7 @@ RLOAD vout 0 {1.4/iload}
 CLOAD vout 0 {cload}
 
 .control
-save vout ready en xtop.xldo.xcore.xbias.rs
+save vout ready en @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id]
 tran 1n 25u 0 2n
 meas tran m_en1 when v(en)=vhalf rise=1
 meas tran m_en2 when v(en)=vhalf rise=2
@@ -38,8 +38,8 @@ meas tran m_vready2 find v(vout) when v(ready)=vhalf rise=2
 meas tran m_vsettled1 avg v(vout) from=11.5u to=12u
 meas tran m_vsettled2 avg v(vout) from=24.5u to=25u
 meas tran m_peak max v(vout) from=0 to=25u
-meas tran m_rs find v(xtop.xldo.xcore.xbias.rs) at=25u
-let ibias_ua = m_rs / rs_ohm * 1e6
+meas tran m_ibl find @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id] at=25u
+let ibias_ua = m_ibl / ibl_units * 1e6
 print ibias_ua
 
 let t_ready_us = (m_ready1 - m_en1) * 1e6

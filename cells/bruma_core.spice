@@ -2,11 +2,4 @@
 XBIAS VIN VSS BIAS_EN IBN1 IBN2 IBL IBP1 IBP2 bruma_bias
 XEA VIN VSS INP INN PG IBN1 IBN2 IBP1 IBP2 bruma_ea
 XCOMP OUT PG VSS bruma_comp
-
-* WIRE LOAD ESTIMATES
-* Bias lines from the bias block across to the amplifier
-CWIBN1 IBN1 VSS 10f
-CWIBN2 IBN2 VSS 10f
-CWIBP1 IBP1 VSS 10f
-CWIBP2 IBP2 VSS 10f
 .ends

@@ -67,3 +67,25 @@ Benches
 - **Divider gain read in the Tian run.** Read in the voltage-injection run, v(FB)/v(VOUT) carries
   the probe's drive into the input gate and showed +8 dB at ten times the UGB. The loop bench reads
   the divider in a third AC run driven from the output instead.
+
+Layout of the core
+------------------
+
+The core is drawn by layout/bruma_core.py on the track plan of layout/plan.py. Each failure
+below was met in the first drawings, and each is gone from the DRC and LVS of
+signoff/bruma_core.toml.
+
+- **Met1 short of its mcon at the top of each source and drain column.** The column stopped
+  0.03 um above the last mcon and Magic's met1.5 wants 0.06 um in one direction. The column now
+  runs to 0.04 um below the diffusion edge, with the mcons kept 0.1 um inside it.
+- **Notches between via pads on a strap.** The via1 and via2 pads stood 10 to 35 nm proud of the
+  0.30 um met2 strap, and two pads 20 nm apart left a notch that both decks read as a met2
+  spacing error. The pads are now no taller than the strap and get their enclosure along it.
+- **Met4 spine under the minimum area.** A spine that met one track was 0.4 um long. Every spine
+  is now at least 0.6 um long.
+- **Bias row overlapping the amplifier's ring.** The start-up kick stack pushed the third bias row
+  past the amplifier column at 44 um. It now sits in the amplifier's ring of that row, and the
+  plan refuses sections that come closer than 1.6 um.
+- **Start-up capacitor's bottom plate open.** The VIN band stopped at the plate's edge while its
+  met3 riser sat 1.5 um inside, so LVS found the plate on a net of its own. The band now reaches
+  the riser.

@@ -3,8 +3,9 @@ Plan review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases by hand and ran no simulation. A second reading of the plan added cases C1 to
-C3. The table keeps each finding in our own terms, with the run or test that covers it now.
-Where that is a later part, the pending list names it.
+C3. The plan for the drawn core, the model and the logic had its own review, whose findings
+are D1 to D5. The table keeps each finding in our own terms, with the run or test that covers
+it now. Where that is a later part, the pending list names it.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +50,7 @@ Where that is a later part, the pending list names it.
      - The drawn core has no configuration that runs DRC, LVS and extraction.
      - serious
      - A configuration of kind analog for bruma_core once it is drawn.
-     - Pending: the drawn core and its configuration.
+     - signoff/bruma_core.toml (DRC, LVS, extraction and the core_start row).
    * - R7
      - The CPU budget counted only the wake runs.
      - minor
@@ -90,3 +91,42 @@ Where that is a later part, the pending list names it.
      - CLK ANDed with EN at the pin, so nothing behind it toggles in power-down. The
        sequencer's Liberty leakage at ff_hot is added to ipd_ua.
      - power_down row (ipd_logic_ua is printed apart).
+   * - D1
+     - Once bruma_core is drawn, every bench simulates its extraction, so a circuit fault
+       written into the core's schematic alone leaves the GDS and every figure as they were,
+       and a layout or logic fault without a build key is judged on the clean build.
+     - serious
+     - A circuit fault sits in a block that stays schematic, or is written into the layout
+       script and the schematic together. Every fault's build key remakes what it touches.
+     - The cc_side_slip fault of signoff/bruma.toml (Cc at a tenth of its side in the layout
+       script and the schematic, build ``make layout``, fails the pm row) and the
+       pair_unit_swapped fault of signoff/bruma_core.toml (build ``make layout``, fails LVS).
+       The model's circuit fault and the logic fault are pending with the model and the logic.
+   * - D2
+     - The extraction is flat, so probes through bruma_ldo or bruma into the core, and device
+       probes of Rz and Cc, void every bench on the extracted view.
+     - serious
+     - Each deck that stops at the regulator instantiates bruma_core at its top level. The
+       decks of the whole macro read the bias from the bleed reference diode of bruma_pass,
+       which stays schematic. The loop bench takes Rz and Cc from their drawn sizes.
+     - Every bench of signoff/bruma.toml, run on the extraction at every corner in CI.
+   * - D3
+     - The model row has only a maximum, and a model that reads low prints a negative error
+       that passes.
+     - serious
+     - The model bench prints the absolute difference, with tests of a model 5 dB low and
+       5 dB high.
+     - Pending: comes with the Verilog-A model (verilog_a_model, bruma:spec:model_psrr).
+   * - D4
+     - The Icarus reset test's outcome depends on how time zero is written, because with the
+       clock gated at the pin only the falling edge of the reset clears the outputs.
+     - minor
+     - The test starts EN and the power-on reset unknown, asserts them at a nonzero time and
+       checks every output while reset is held and after release.
+     - Pending: comes with the logic (reset_test, bruma:spec:logic_reset).
+   * - D5
+     - Fitting the amplifier at the flat core's PG port counts Cc twice in the model.
+     - minor
+     - The model bench takes Cc and Rz out by their drawn sizes, or fits the core as one block
+       with no separate Cc.
+     - Pending: comes with the Verilog-A model (verilog_a_model).

@@ -68,6 +68,11 @@ def bias(folder):
     return {"start_us": start * 1e6}
 
 
+def core(folder):
+    # the core bench releases BIAS_EN on the bias bench's schedule
+    return bias(folder)
+
+
 def _printed(folder, name):
     log = folder / "run.log"
     if not log.is_file():
@@ -107,7 +112,7 @@ def pd(folder):
     return supply(folder, "ipd", "ff_hot")
 
 
-BENCHES = {"loop": loop, "psrr": psrr, "noise": noise, "step": step, "bias": bias, "iq": iq, "pd": pd}
+BENCHES = {"loop": loop, "psrr": psrr, "noise": noise, "step": step, "bias": bias, "core": core, "iq": iq, "pd": pd}
 
 
 def main(argv):
