@@ -11,7 +11,7 @@ from devices import Drawing, ResistorChain, Stack, mim  # noqa: E402
 from plan import Plan, Section  # noqa: E402
 
 BIAS_X = 0.0
-EA_X = 44.0
+EA_X = 46.0
 CC_SIDE = 59.0      # um, as XCC of bruma_comp
 
 
@@ -116,30 +116,37 @@ def draw(path):
     first_mirror, second_mirror, third_mirror = bias_pmos()
     tail, mirror, positive, negative, diode_p = amplifier_pmos()
 
-    plan.row([(BIAS_X, Section("n", "VSS", [diode, pair, pair])),
+    plan.row([(BIAS_X, Section("n", "VSS", [diode, pair, pair] + nmos_switches[:3])),
               (EA_X, Section("n", "VSS", [first_sink]))])
     plan.row([(BIAS_X, Section("n", "VSS", [pair, pair, pair])),
               (EA_X, Section("n", "VSS", [second_sink]))])
     plan.row([(BIAS_X, Section("n", "VSS", beta_multiplier() + nmos_switches[3:4])),
-              (EA_X, Section("n", "VSS", nmos_switches[4:] + nmos_switches[:3] + amplifier_cascodes()))])
+              (EA_X, Section("n", "VSS", nmos_switches[4:] + amplifier_cascodes()))])
     plan.row([(BIAS_X, Section("n", None, [ResistorChain(0.35, 36, 5, ["rs", "VSS"])])),
               (EA_X, Section("p", "TAIL", input_pair()))])
     plan.row([(BIAS_X, Section("p", "VIN", [first_mirror, second_mirror])),
-              (EA_X, Section("p", "VIN", [tail, third_mirror]))])
-    plan.row([(BIAS_X, Section("p", "VIN", pmos_switches)),
+              (EA_X, Section("p", "VIN", [tail]))])
+    plan.row([(BIAS_X, Section("p", "VIN", [third_mirror] + pmos_switches)),
               (EA_X, Section("p", "VIN", [mirror, positive, negative, diode_p]))])
 
     # SPINES
-    ports = ["VIN", "VSS", "BIAS_EN", "INP", "INN", "IBL", "start", "PG"]
-    shared = sorted(net for net, tracks in plan.tracks.items() if len(tracks) > 1 and net not in ports)
+    # Nets of the bias alone take spines left of the bias column, the rest
+    # spines right of the amplifier, so that no track crosses both columns
+    # without need. The pgate and ngate loop of the beta multiplier is slowed
+    # by every femtofarad on it.
+    ports = ["VIN", "VSS", "BIAS_EN", "INP", "INN", "IBL"]
+    last = ["start", "PG"]  # next to the capacitors
+    shared = sorted(net for net, tracks in plan.tracks.items() if len(tracks) > 1 and net not in ports + last)
+    left = [net for net in shared if max(high for _, _, _, high in plan.tracks[net]) < EA_X]
+    right = [net for net in shared if net not in left]
     top = plan.y + 2.0
     bottom = -3.0
-    spine_x = plan.right + 2.0
-    extend = {net: [top] for net in ports}
+    extend = {net: [top] for net in ports + ["PG"]}
     extend["start"] = [bottom - 1.0]
     extend["VIN"] = [top, bottom]
-    where = plan.spines(shared + ports, spine_x, extend)
-    for net in ports[:-2]:
+    where = plan.spines([(left, BIAS_X - 2.0, -1.0),
+                         (right + ports + last, plan.right + 2.0, 1.0)], extend)
+    for net in ports:
         d.label("met4", net, where[net] - 0.2, top - 0.2, where[net] + 0.2, top + 0.2)
 
     # COMPENSATION
@@ -162,13 +169,14 @@ def draw(path):
     d.label("met4", "OUT", out_x - 0.2, out_y - 0.2, out_x + 0.2, out_y + 0.2)
 
     # START-UP CAPACITOR
-    # bottom plate VIN by a met3 band, top plate start by a met4 band below it
-    cs_x, cs_y = cc_x, bottom - 6.0
+    # Below the spines, right of the start spine: bottom plate VIN by a met3
+    # band, top plate start by a short met4 band under it
+    cs_x, cs_y = where["start"] + 1.5, bottom - 6.0
     mim(d, cs_x, cs_y, 3.0, 3.0)
     d.hwire("met3", where["VIN"] - 0.25, cs_x + 1.75, bottom, 0.5)
     d.via3(where["VIN"], bottom)
     d.vwire("met3", cs_x + 1.5, cs_y + 3.0, bottom, 0.5)
-    d.hwire("met4", where["start"], cs_x + 1.5, bottom - 1.0, 0.6)
+    d.hwire("met4", where["start"] - 0.2, cs_x + 1.8, bottom - 1.0, 0.6)
     d.vwire("met4", cs_x + 1.5, cs_y + 1.5, bottom - 1.0, 0.6)
 
     layout.write(path)

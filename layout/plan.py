@@ -79,21 +79,25 @@ class Plan:
         self.y = first + PITCH * len(order) + 0.4
         return stubs
 
-    def spines(self, nets, x0, extend=None):
-        """One met4 spine a net at 1 um pitch from x0; tracks run right to their spine. Returns {net: x}."""
+    def spines(self, groups, extend=None):
+        """Met4 spines at 1 um pitch, one a net, for each (nets, x of the first, step) group.
+
+        A net's tracks run out to its spine on either side. Returns {net: x}.
+        """
         d, extend = self.d, extend or {}
         where = {}
-        for k, net in enumerate(nets):
-            x = x0 + k * 1.0
-            where[net] = x
-            ys = []
-            for channel, y, low, high in self.tracks.get(net, []):
-                d.hwire("met2", low - 0.2, x + 0.2, y, 0.30)
-                d.via2(x, y)
-                d.via3(x, y)
-                ys.append(y)
-            ys += extend.get(net, [])
-            d.vwire("met4", x, min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 0.6), 0.4)
+        for nets, x0, step in groups:
+            for k, net in enumerate(nets):
+                x = x0 + k * step
+                where[net] = x
+                ys = []
+                for channel, y, low, high in self.tracks.get(net, []):
+                    d.hwire("met2", min(low, x) - 0.2, max(high, x) + 0.2, y, 0.30)
+                    d.via2(x, y)
+                    d.via3(x, y)
+                    ys.append(y)
+                ys += extend.get(net, [])
+                d.vwire("met4", x, min(ys) - 0.2, max(max(ys) + 0.2, min(ys) + 0.6), 0.4)
         for net, tracks in self.tracks.items():
             if net in where:
                 continue
