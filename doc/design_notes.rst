@@ -89,3 +89,31 @@ signoff/bruma_core.toml.
 - **Start-up capacitor's bottom plate open.** The VIN band stopped at the plate's edge while its
   met3 riser sat 1.5 um inside, so LVS found the plate on a net of its own. The band now reaches
   the riser.
+- **Bias start-up slowed by wiring on the beta multiplier's gates.** The first extraction put
+  119 fF of wiring on pgate and 79 fF on ngate, because every track of the bias ran across the
+  amplifier to spines on the far right. The core_start row went from 0.48 us on the schematic
+  to 0.72 us at ss_hot. Removing the wiring of pgate alone from the extracted netlist gave
+  0.51 us, and of ngate alone 0.59 us. The nets of the bias alone now take spines left of the
+  bias column, and the stacks that held pgate, ngate and disable in the amplifier's rings moved
+  into the bias rings. That leaves 99 fF and 56 fF, and 0.66 us at ss_hot.
+- **Met4 over met3 across Cc.** Magic extracts 297 fF from the top plate's met4 to the bottom
+  plate's met3 over the whole capacitor, beside the cap_mim_m3_1 device itself. Every bench on
+  the extraction therefore carries about 4% more Cc than drawn, which lowers the UGB and PSRR
+  at 10 kHz slightly and is left in as the pessimistic side.
+
+Benches on the extracted core
+-----------------------------
+
+- **Probes into the core voided every bench.** The first loop run on the extraction stopped at
+  its @r and @c probes of Rz and Cc, and the other decks probed the core through bruma_ldo or
+  bruma. The regulator-level decks now instantiate bruma_core at their top level, the macro decks
+  read the bleed reference diode of bruma_pass, and the loop bench takes Rz and Cc from their
+  drawn sizes.
+- **Whole-macro benches 2.7 times slower.** The extracted core has 166 transistors against 125
+  in its schematic, because every finger is a device of its own, and 297 coupling capacitors.
+  A 6 us wake run at tt spent 87 s loading the matrix against 51 s on the schematic, with the
+  same 16,200 time points. The first whole sign-off run on the extraction took 41 minutes.
+  Device bypass in the wake, porwake, iq and pd decks cuts these runs by a third. Checked
+  against full evaluation at ss_cold (wake and porwake) and ff_hot (wake), the output, peak and
+  READY figures agree to 0.3 mV and 0.2 ns, while the power-on reset's release in porwake moves
+  by 0.34 us in 26.3 us.

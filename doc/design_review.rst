@@ -130,3 +130,17 @@ it now. Where that is a later part, the pending list names it.
      - The model bench takes Cc and Rz out by their drawn sizes, or fits the core as one block
        with no separate Cc.
      - Pending: comes with the Verilog-A model (verilog_a_model).
+   * - L1
+     - On the first extraction, wiring on pgate (119 fF) and ngate (79 fF) slowed the bias
+       start-up from 0.48 us to 0.72 us at ss_hot.
+     - minor
+     - Spines left of the bias column for the nets of the bias alone, and the stacks on pgate,
+       ngate and disable inside the bias rings. 0.66 us at ss_hot.
+     - bias_start row of signoff/bruma.toml and core_start row of signoff/bruma_core.toml.
+   * - L2
+     - The extraction adds 297 fF of met4-to-met3 coupling across Cc and about 120 fF of
+       wiring on each folding node, whose pole falls from 314 MHz to 227 MHz at tt, 0.1 mA
+       and 100 pF.
+     - minor
+     - None needed. Phase margin and PSRR at 10 kHz stay above their rows.
+     - pm and psrr_10k rows, and the loop bench's node-pole printout.

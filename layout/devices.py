@@ -133,6 +133,7 @@ class Stack:
         self.footprint = max(self.length, slots * SLOT + 0.2)
         self.below = ENDCAP + 0.45 + PITCH * (len(self.sd_nets) - 1) + 0.2
         self.above = HEAD + 0.45 + PITCH * (len(self.gate_nets) - 1) + 0.2
+        self.height = self.below + width + self.above
 
     def draw(self, drawing, x0, y0):
         """Draw with the diffusion's lower left corner at (x0, y0); return {net: stub x, strap y}."""
@@ -253,6 +254,7 @@ class ResistorChain:
         self.footprint = length + 2 * 2.4 + 0.4
         self.below = 0.9
         self.above = (count - 1) * spacing + 0.9
+        self.height = self.below + self.above
 
     def draw(self, drawing, x0, y0):
         """Bodies start 2.3 um right of x0; the first body's centre line is y0."""

@@ -18,13 +18,6 @@ class Section:
         self.width = inner + 2 * edge + (SLOT if ring_net else 0)
 
 
-def stack_height(stack):
-    """Below the stack's origin plus above it."""
-    if hasattr(stack, "gates"):
-        return stack.below + stack.width + stack.above
-    return stack.below + stack.above
-
-
 class Plan:
     """The track plan: rows from the bottom up, each with its channel of met2 tracks."""
 
@@ -33,7 +26,6 @@ class Plan:
         self.tracks = {}        # net: [(channel, y, x_min, x_max)]
         self.right = x0
         self.channels = 0
-        self.widths = []
 
     def row(self, entries):
         """Draw one row of (x, section) entries and the channel of met2 tracks above it."""
@@ -42,7 +34,7 @@ class Plan:
         sections = [section for _, section in entries]
         edge = max(section.edge for section in sections)
         base = bottom + edge
-        height = max(max(stack_height(stack) for stack in section.stacks) for section in sections)
+        height = max(stack.height for section in sections for stack in section.stacks)
         top = base + height + edge
         stubs = []
         for (x, section), (after, _) in zip(entries, entries[1:]):
@@ -60,7 +52,6 @@ class Plan:
                 d.via2(tap_x, top - TAP / 2)
                 stubs.append((section.ring_net, tap_x, top - TAP / 2))
             self.right = max(self.right, x1)
-            self.widths.append((x, x1))
 
         # CHANNEL
         channel = self.channels
