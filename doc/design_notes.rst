@@ -94,8 +94,9 @@ signoff/bruma_core.toml.
   amplifier to spines on the far right. The core_start row went from 0.48 us on the schematic
   to 0.72 us at ss_hot. Removing the wiring of pgate alone from the extracted netlist gave
   0.51 us, and of ngate alone 0.59 us. The nets of the bias alone now take spines left of the
-  bias column, and the stacks that held pgate, ngate and disable in the amplifier's rings moved
-  into the bias rings. That leaves 99 fF and 56 fF, and 0.66 us at ss_hot.
+  bias column, and the power-down switches and the third stack of the pgate mirror moved from
+  the amplifier's rings into the bias rings. The start-up kick stays in the amplifier's ring of
+  its row for want of room. That leaves 99 fF and 56 fF, and 0.66 us at ss_hot.
 - **Met4 over met3 across Cc.** Magic extracts 297 fF from the top plate's met4 to the bottom
   plate's met3 over the whole capacitor, beside the cap_mim_m3_1 device itself. Every bench on
   the extraction therefore carries about 4% more Cc than drawn, which lowers the UGB and PSRR
