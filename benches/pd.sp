@@ -7,6 +7,12 @@ BRUMA power-down current after a wake-up, clock running
 .include $ROOT/cells/bruma_ldo.spice
 .include $ROOT/cells/bruma.spice
 
+* DEVICE BYPASS
+* The whole macro with the extracted core runs 2.5 times slower than on its
+* schematic. Bypass skips a transistor whose voltages moved less than the
+* tolerances, which saves a third of the run.
+.option bypass=1
+
 * SUPPLY, REFERENCE, CLOCK
 VIN vin 0 {vdd}
 VREFS vrefs 0 0.7

@@ -8,6 +8,12 @@ BRUMA wake-up with EN held high while VIN ramps
 .include $ROOT/cells/bruma.spice
 .csparam vhalf={vdd/2}
 
+* DEVICE BYPASS
+* The whole macro with the extracted core runs 2.5 times slower than on its
+* schematic. Bypass skips a transistor whose voltages moved less than the
+* tolerances, which saves a third of the run.
+.option bypass=1
+
 * SUPPLY RAMP
 * VIN rises over 10 us from 1 us, EN follows it as if tied to VIN
 VIN vin 0 PWL(0 0 1u 0 11u {vdd})

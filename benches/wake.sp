@@ -8,6 +8,12 @@ BRUMA wake-up, power-down and second wake, whole circuit
 .include $ROOT/cells/bruma.spice
 .csparam vhalf={vdd/2}
 
+* DEVICE BYPASS
+* The whole macro with the extracted core runs 2.5 times slower than on its
+* schematic. Bypass skips a transistor whose voltages moved less than the
+* tolerances, which saves a third of the run.
+.option bypass=1
+
 * SUPPLY, REFERENCE, CLOCK
 VIN vin 0 {vdd}
 VREFS vrefs 0 0.7

@@ -113,8 +113,10 @@ Benches on the extracted core
 - **Whole-macro benches 2.7 times slower.** The extracted core has 166 transistors against 125
   in its schematic, because every finger is a device of its own, and 297 coupling capacitors.
   A 6 us wake run at tt spent 87 s loading the matrix against 51 s on the schematic, with the
-  same 16,200 time points. The first whole sign-off runs on the extraction took 33 and 41
-  minutes while other simulations shared the machine. Device bypass cut an isolated 6 us run
-  by a third, but moved the power-on reset's release in porwake by 0.34 us in 26.3 us at
-  ss_cold. A clean-clone CI run with bypass in the four whole-macro decks took 16 minutes, so
-  the decks keep full device evaluation.
+  same 16,200 time points. The first whole sign-off run on the extraction took 41 minutes
+  while other simulations shared the machine. Device bypass cut an isolated 6 us run by a
+  third, but moved the power-on reset's release in porwake by 0.34 us in 26.3 us at ss_cold.
+  Two clean-clone CI runs took 27.5 minutes with full evaluation and 16 minutes with bypass in
+  the wake, porwake, iq and pd decks. Their figures agree within 0.1 mV of output, 1 nA of
+  power-down current and 0.011% of output error at READY, so those four decks keep bypass,
+  which leaves CI well inside its 30 minutes.

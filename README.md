@@ -31,11 +31,11 @@ The loop is a two-stage Miller amplifier. A PMOS-input folded-cascode error ampl
 
 The core (bias, error amplifier and compensation) is drawn by layout/bruma_core.py with klayout.db on the kit's layers, and `make layout` writes build/layout/bruma_core.gds. It measures 181 by 130 um (23,671 um2, figure bruma_core.area_um2), of which Cc takes 59 by 59 um. Transistors stand in rows, each row in a guard ring of its own, with a channel of met2 tracks above it. Met3 stubs rise from each device's straps to its tracks, and met4 spines join a net's tracks across channels, to the left of the bias for the nets of the bias alone and to the right of the amplifier for the rest. The input pair is one common-centroid row (ABBA BAAB, three fingers a unit) with a dummy at each end, in a TAIL well with its own ring. The folded sinks and the PMOS mirror are interleaved pair by pair, and the beta multiplier's 1 unit sits between its two groups of four. Cc and Rz sit beside the PG spine. doc/bruma_core_layout.png is drawn by doc/plot_layout.py.
 
-`signoff run signoff/bruma_core.toml` checks the drawn core: KLayout's and Magic's DRC with no error, an LVS match and its core_start row on the extraction at every corner. Its run of 2026-12-25 ended SIGNOFF PASS.
+`signoff run signoff/bruma_core.toml` checks the drawn core: KLayout's and Magic's DRC with no error, an LVS match and its core_start row on the extraction at every corner. Its run in the clean-clone `.ci/run` of 2026-12-25 ended SIGNOFF PASS.
 
 ## Results
 
-Worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification. The column "Extracted core" is from the whole `signoff run signoff/bruma.toml` of 2026-12-25 after the core was drawn, in which every bench simulates Magic's extraction of the core with its wiring capacitance, and the pass device, power-down network, power-on reset and kit cells as their schematics. The row core_start is from the `signoff run signoff/bruma_core.toml` of the same day. The column "Schematic" repeats the worst figure of the earlier run on the core's schematic with estimated wire loads, for comparison.
+Worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification. The column "Extracted core" is from the whole `signoff run signoff/bruma.toml` in the clean-clone `.ci/run` of 2026-12-25 after the core was drawn, in which every bench simulates Magic's extraction of the core with its wiring capacitance, and the pass device, power-down network, power-on reset and kit cells as their schematics. The row core_start is from the `signoff run signoff/bruma_core.toml` of the same CI run. The column "Schematic" repeats the worst figure of the earlier run on the core's schematic with estimated wire loads, for comparison.
 
 | Row | Limit | Extracted core | Where | Schematic |
 |---|---|---|---|---|
