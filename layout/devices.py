@@ -136,7 +136,7 @@ class Stack:
         self.height = self.below + width + self.above
 
     def draw(self, drawing, x0, y0):
-        """Draw with the diffusion's lower left corner at (x0, y0); return {net: stub x, strap y}."""
+        """Draw with the diffusion's lower left corner at (x0, y0); return [(net, stub x, strap y)]."""
         d, w = drawing, self.width
         top = y0 + w
         d.box("diff", x0, y0, x0 + self.length, top)

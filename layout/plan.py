@@ -13,9 +13,8 @@ class Section:
     def __init__(self, kind, ring_net, stacks):
         self.kind, self.ring_net, self.stacks = kind, ring_net, stacks
         inner = sum(stack.footprint for stack in stacks) + GAP * (len(stacks) - 1)
-        edge = TAP + MARGIN if ring_net else 0.3
-        self.edge = edge
-        self.width = inner + 2 * edge + (SLOT if ring_net else 0)
+        self.edge = TAP + MARGIN if ring_net else 0.3
+        self.width = inner + 2 * self.edge + (SLOT if ring_net else 0)
 
 
 class Plan:
