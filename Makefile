@@ -5,9 +5,9 @@ LIB_ff_hot = $(LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 SEQ = build/seq
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all setup test wake signoff crossings layout clean
+.PHONY: all setup test wake signoff crossings layout model clean
 
-all: $(SEQ)/bruma_seq.vvp $(SEQ)/logic_leakage_tt.txt $(SEQ)/logic_leakage_ff_hot.txt layout
+all: $(SEQ)/bruma_seq.vvp $(SEQ)/logic_leakage_tt.txt $(SEQ)/logic_leakage_ff_hot.txt layout model
 
 # DRAWN CORE
 # $PYTHON_EXE is the kit tools' Python, which has the klayout module
@@ -33,6 +33,28 @@ $(SEQ)/bruma_seq_%.json: rtl/bruma_seq.sv
 $(SEQ)/logic_leakage_%.txt: $(SEQ)/bruma_seq_%.json scripts/logic_leakage.py
 	$(PYTHON) scripts/logic_leakage.py $< $(LIB_$*) > $@
 
+# MODEL
+model: build/model/bruma_ldo.osdi
+
+build/model/bruma_ldo.osdi: model/bruma_ldo.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# LOGIC BENCH
+# The logic bench's wrapper brings the gated clock out of the sequencer
+all: $(SEQ)/bruma_logic.vvp
+
+$(SEQ)/bruma_logic.vvp: benches/logic_cosim.sv rtl/bruma_seq.sv
+	mkdir -p $(SEQ)
+	iverilog -g2012 -o $@ $^
+
+# FLOW
+# The sequencer through the stock flow, as the flow bench runs it
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
+	$(PYTHON) flow/report.py build/flow/reports/sky130hd/bruma_seq/base
+
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
@@ -45,6 +67,8 @@ wake: setup all
 signoff: setup all
 	signoff run signoff/bruma_core.toml
 	signoff run signoff/bruma.toml
+
+# LONG RECORDS
 
 # CORNER CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges,

@@ -63,6 +63,7 @@ if abs(m_vsettled1 - vout_nom) > vout_tol | abs(m_vsettled2 - vout_nom) > vout_t
   echo "BRUMA not alive"
 else
   print t_ready_us err_ready_pct peak_v vout_v
+  wrdata wake.dat v(vout) v(en) v(ready)
 end
 .endc
 .end

@@ -5,7 +5,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases by hand and ran no simulation. A second reading of the plan added cases C1 to
 C3. The plan for the drawn core, the model and the logic had its own review, whose findings
 are D1 to D5. The table keeps each finding in our own terms, with the run or test that covers
-it now. Where that is a later part, the pending list names it.
+it now.
 
 .. list-table::
    :header-rows: 1
@@ -98,10 +98,11 @@ it now. Where that is a later part, the pending list names it.
      - serious
      - A circuit fault sits in a block that stays schematic, or is written into the layout
        script and the schematic together. Every fault's build key remakes what it touches.
-     - The cc_side_slip fault of signoff/bruma.toml (Cc at a tenth of its side in the layout
-       script and the schematic, build ``make layout``, fails the pm row) and the
-       pair_unit_swapped fault of signoff/bruma_core.toml (build ``make layout``, fails LVS).
-       The model's circuit fault and the logic fault are pending with the model and the logic.
+     - The faults of signoff/bruma.toml, each rebuilt by its build key and run in CI:
+       cc_side_slip (Cc at a tenth of its side, build ``make layout``, fails pm),
+       tail_half_units (the amplifier's tail with five units for ten, build ``make layout``,
+       fails psrr_10k) and ready_at_done_count (build of the logic bench's image, fails
+       logic_bench). The pair_unit_swapped fault of signoff/bruma_core.toml fails LVS.
    * - D2
      - The extraction is flat, so probes through bruma_ldo or bruma into the core, and device
        probes of Rz and Cc, void every bench on the extracted view.
@@ -116,20 +117,25 @@ it now. Where that is a later part, the pending list names it.
      - serious
      - The model bench prints the absolute difference, with tests of a model 5 dB low and
        5 dB high.
-     - Pending: comes with the Verilog-A model (verilog_a_model, bruma:spec:model_psrr).
+     - model_psrr row at every corner, whose bench (model/bench.py) prints the absolute
+       difference; tests/test_model_meas.py reads a model 5 dB low and 5 dB high as 5 dB each.
    * - D4
      - The Icarus reset test's outcome depends on how time zero is written, because with the
        clock gated at the pin only the falling edge of the reset clears the outputs.
      - minor
      - The test starts EN and the power-on reset unknown, asserts them at a nonzero time and
        checks every output while reset is held and after release.
-     - Pending: comes with the logic (reset_test, bruma:spec:logic_reset).
+     - logic_reset row: benches/seq_reset_tb.sv, run by the logic bench, leaves EN and the
+       power-on reset unknown until 15 ns. tests/test_logic_reset.py shows that an output left
+       out of the reset is counted.
    * - D5
      - Fitting the amplifier at the flat core's PG port counts Cc twice in the model.
      - minor
-     - The model bench takes Cc and Rz out by their drawn sizes, or fits the core as one block
-       with no separate Cc.
-     - Pending: comes with the Verilog-A model (verilog_a_model).
+     - The model bench fits the core as one block with Cc and Rz taken out of what it reads
+       at PG, and gives the model one Cc branch of its own.
+     - model_psrr row at every corner. model/fit.py holds OUT on PG through a DC source, so Cc
+       and Rz carry no AC current in the runs read at PG, and takes Rz and Cc from the core's
+       own OUT-to-PG branch.
    * - L1
      - On the first extraction, wiring on pgate (119 fF) and ngate (79 fF) slowed the bias
        start-up from 0.48 us to 0.72 us at ss_hot.

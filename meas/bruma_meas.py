@@ -224,3 +224,15 @@ def corner_frequency(freq, response, f_ref, drop_db=3.0):
     if not crossings:
         raise MeasureError(f"the response never falls {drop_db:g} dB below its {f_ref:g} Hz value")
     return crossings[0][1]
+
+
+# MODEL AGREEMENT
+
+def psrr_error_db(transistor_path, model_path, f):
+    """Absolute difference in dB of the PSRR at f between two wrdata files of complex vout/vin.
+
+    The error is unsigned, so a model that reads low fails a bound as surely as one that reads high.
+    """
+    freq_t, (ratio_t,) = read_wrdata(transistor_path, 1, True)
+    freq_m, (ratio_m,) = read_wrdata(model_path, 1, True)
+    return abs(psrr_db(freq_m, ratio_m, f) - psrr_db(freq_t, ratio_t, f))
