@@ -14,6 +14,30 @@ VOUT_TOLERANCE = 0.028
 IBL_UNITS = 5
 IBIAS_HALF = 0.195e-6
 
+# ANALYSES OF BOTH SIDES
+# Read after the first AC sweep: the PSRR and the first Tian run
+FIRST_AC = """
+let psrr_ratio = v(vout_r)
+wrdata psrr_{side}.dat psrr_ratio
+let v_return = v(fb_t)
+let v_forward = v(fb_ea_t)
+wrdata tian_voltage_{side}.dat v_return v_forward
+"""
+
+SECOND_AC_AND_NOISE = """
+* second Tian run and output noise
+alter vprobe_t acmag = 0
+alter iprobe_t acmag = 1
+ac dec 40 100 100meg
+let i_forward = -i(vprobe_t)
+wrdata tian_current_{side}.dat i_forward
+alter vin_r acmag = 0
+alter vrefs_r acmag = 1
+noise v(vout_r) vrefs_r dec 40 10 100k
+setplot previous
+wrdata noise_{side}.dat onoise_spectrum
+"""
+
 # TRANSISTOR SIDE
 # The psrr and noise runs use the fit's own regulator (suffix _r), so only the
 # loop and the low input get circuits of their own.
@@ -45,26 +69,8 @@ let vout_loop = v(vout_t)
 let vout_low_input = v(vout_o)
 print vout_loop vout_low_input
 """,
-    "ac": """
-let psrr_ratio = v(vout_r)
-wrdata psrr_transistors.dat psrr_ratio
-let v_return = v(fb_t)
-let v_forward = v(fb_ea_t)
-wrdata tian_voltage_transistors.dat v_return v_forward
-""",
-    "end": """
-* second Tian run and output noise
-alter vprobe_t acmag = 0
-alter iprobe_t acmag = 1
-ac dec 40 100 100meg
-let i_forward = -i(vprobe_t)
-wrdata tian_current_transistors.dat i_forward
-alter vin_r acmag = 0
-alter vrefs_r acmag = 1
-noise v(vout_r) vrefs_r dec 40 10 100k
-setplot previous
-wrdata noise_transistors.dat onoise_spectrum
-""",
+    "ac": FIRST_AC.format(side="transistors"),
+    "end": SECOND_AC_AND_NOISE.format(side="transistors"),
 }
 
 # MODEL SIDE
@@ -106,24 +112,7 @@ let vout_low_input = v(vout_o)
 print vout_dc vout_loop vout_low_input
 
 ac dec 40 100 100meg
-let psrr_ratio = v(vout_r)
-wrdata psrr_model.dat psrr_ratio
-let v_return = v(fb_t)
-let v_forward = v(fb_ea_t)
-wrdata tian_voltage_model.dat v_return v_forward
-
-* second Tian run and output noise
-alter vprobe_t acmag = 0
-alter iprobe_t acmag = 1
-ac dec 40 100 100meg
-let i_forward = -i(vprobe_t)
-wrdata tian_current_model.dat i_forward
-alter vin_r acmag = 0
-alter vrefs_r acmag = 1
-noise v(vout_r) vrefs_r dec 40 10 100k
-setplot previous
-wrdata noise_model.dat onoise_spectrum
-.endc
+{first_ac}{second_ac_and_noise}.endc
 .end
 """
 
@@ -166,7 +155,9 @@ def main():
         write_card(params, card, corner, checks)
 
         model_log = run_deck(folder, "model", MODEL.format(temp=env["SIGNOFF_TEMP"], vdd=env["SIGNOFF_VDD"], root=ROOT,
-                                                           card=card, card_name=CARD))
+                                                           card=card, card_name=CARD,
+                                                           first_ac=FIRST_AC.format(side="model"),
+                                                           second_ac_and_noise=SECOND_AC_AND_NOISE.format(side="model")))
         check_alive("model", model_log)
 
         error = psrr_error_db(folder / "psrr_transistors.dat", folder / "psrr_model.dat", 1e4)

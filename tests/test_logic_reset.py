@@ -20,13 +20,24 @@ def test_sequencer_has_no_unknown_output(tmp_path):
     assert "404 samples" in output
 
 
+def variant(tmp_path, old, new):
+    """The sequencer with one line changed, written beside the test's image."""
+    text = (ROOT / "rtl/bruma_seq.sv").read_text()
+    assert text.count(old) == 1
+    design = tmp_path / "bruma_seq.sv"
+    design.write_text(text.replace(old, new))
+    return design
+
+
 def test_output_left_out_of_the_reset_is_counted(tmp_path):
-    found, output = reset_test(tmp_path, ROOT / "tests/cases/logic_seq_ready_unreset.sv")
+    design = variant(tmp_path, "      ready <= 1'b0;\n", "")
+    found, output = reset_test(tmp_path, design)
     # READY stays unknown from the reset until the third clock after EN rises
     assert len(found) == 1 and 10 <= int(found[0]) <= 20, output
 
 
 def test_ready_that_never_rises_gives_no_figure(tmp_path):
-    found, output = reset_test(tmp_path, ROOT / "tests/cases/logic_seq_ready_stuck.sv", status=1)
+    design = variant(tmp_path, "ready <= count >= COUNT_BITS'(READY_AT);", "ready <= 1'b0;")
+    found, output = reset_test(tmp_path, design, status=1)
     assert found == [], output
     assert "READY never rose" in output
