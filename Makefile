@@ -69,6 +69,22 @@ signoff: setup all
 	signoff run signoff/bruma.toml
 
 # LONG RECORDS
+# The VIN ramp and the line step on the regulator model, outside CI. Each
+# record runs at its corners two at a time, and the printed figures and the
+# start and end of each run are kept in build/records.log.
+RECORD_RUNS = "ramp --corner tt,ss_hot,ff_hot" "line --corner tt,ss_cold,ss_hot,ff_hot"
+
+.PHONY: records
+records: setup all
+	mkdir -p build/records
+	date -u "+records run of %Y-%m-%d" > build/records.log
+	status=0; for run in $(RECORD_RUNS); do \
+	  echo "$$run: started $$(date -u +%H:%M:%S)" | tee -a build/records.log; \
+	  signoff sim benches/records.toml $$run -j 2 --out build/records/$${run%% *} \
+	    > build/records/run.log 2>&1 || status=1; \
+	  grep -v "^Not a sign-off" build/records/run.log | tee -a build/records.log; \
+	  echo "$$run: ended $$(date -u +%H:%M:%S)" | tee -a build/records.log; \
+	done; exit $$status
 
 # CORNER CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges,

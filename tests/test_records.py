@@ -31,20 +31,29 @@ def ramp_waves(release=750e-6, ready=757.5e-6, bumps=(), end=1.1e-3):
 
 
 def test_ramp_hand_figures():
-    figures = ramp(ramp_waves(bumps=[(900e-6, 0.03)]), VDD)
+    figures = ramp(ramp_waves(bumps=[(900e-6, 0.012)]), VDD)
     assert figures["por_release_vin_v"] == pytest.approx(1.35, abs=1e-4)
     assert figures["t_ready_us"] == pytest.approx(757.5, abs=0.01)
     assert figures["ready_vin_v"] == pytest.approx(1.3635, abs=1e-4)
     assert figures["ready_rises"] == 1
     # 1.3635 - 0.022 V against 1.40 V
     assert figures["err_ready_pct"] == pytest.approx(4.1786, abs=1e-3)
-    assert figures["peak_v"] == pytest.approx(1.43, abs=1e-4)
+    # within 1% of 1.40 V once VIN - 0.022 V reaches 1.386 V
+    assert figures["good_vin_v"] == pytest.approx(1.408, abs=1e-4)
+    assert figures["t_good_us"] == pytest.approx(1.408 / VDD * 1e3, abs=0.01)
+    assert figures["peak_v"] == pytest.approx(1.412, abs=1e-4)
     assert figures["vout_v"] == pytest.approx(1.40, abs=1e-6)
 
 
 def test_ramp_ready_after_the_output_is_good():
     figures = ramp(ramp_waves(ready=800e-6), VDD)
     assert figures["err_ready_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_ramp_output_leaving_the_band_is_good_only_after():
+    figures = ramp(ramp_waves(bumps=[(900e-6, 0.03)]), VDD)
+    # 30 mV over 1 us is outside the 14 mV band until 900.53 us
+    assert figures["t_good_us"] == pytest.approx(900.533, abs=0.01)
 
 
 @pytest.mark.parametrize("bumps", [[(850e-6, 0.02), (950e-6, 0.05)], [(850e-6, 0.05), (950e-6, 0.02)]])

@@ -25,6 +25,8 @@ The loop is a two-stage Miller amplifier. A PMOS-input folded-cascode error ampl
 | cells/bruma_ldo.spice | The analog regulator |
 | cells/bruma.spice | The macro: regulator, power-on reset, clock gate, sequencer and its output buffers |
 | rtl/bruma_seq.sv | Wake-up sequencer |
+| model/bruma_ldo.va | Verilog-A model of the analog regulator, with model/bruma_ldo_model.spice (the wrapper with the ports of bruma_ldo) and model/fit.py (its block fits) |
+| flow/ | The sequencer through the stock OpenROAD flow on sky130hd, slow and fast corners |
 | layout/bruma_core.py | Layout of bruma_core, with layout/devices.py (transistor stacks, guard rings, poly resistors, MIM capacitors) and layout/plan.py (rows, channels and spines) |
 
 ## Layout
@@ -84,7 +86,7 @@ EN low, or the power-on reset while VIN is not valid, holds the sequencer in res
 
 ## Running it
 
-Two commands do the whole set-up on a fresh machine with the image's ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout (its Python module in $PYTHON_EXE) and sky130A kit. Both build the sequencer and the core's GDS first. The first runs the main job, the whole macro waking, powering down and waking again at the typical corner with 5 mA and 100 pF. The second runs the tests of the measurement code.
+Two commands do the whole set-up on a fresh machine with the image's ngspice, OpenVAF, Icarus Verilog, Yosys, OpenROAD with its stock flow ($FLOW_HOME), Magic, Netgen, KLayout (its Python module in $PYTHON_EXE) and sky130A kit. Both build the sequencer, the model and the core's GDS first. The first runs the main job, the whole macro waking, powering down and waking again at the typical corner with 5 mA and 100 pF. The second runs the tests of the measurement, checking and plotting code.
 
     make wake
     make test
@@ -93,12 +95,15 @@ The project needs the sign-off tool `signoff`, which judges the drawn core (DRC,
 
     make signoff
 
-`make crossings` runs the shortest benches at the corner crossings outside CI.
+`make crossings` runs the shortest benches at the corner crossings outside CI, `make records` runs the long records on the model (doc/long_records.rst), and `make flow` takes the sequencer through the stock flow into build/flow. doc/plot_curves.py draws the datasheet's curves from a sign-off run folder.
 
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists every part not built yet. `.ci/run` builds everything, runs the tests and runs `signoff run` on each configuration in signoff/.
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, with every figure, its corner, its source and its run.
+- doc/model.rst: the Verilog-A model, its fit and its agreement with the transistors.
+- doc/long_records.rst: records too long for CI, run on the model by `make records`.
 - doc/design_review.rst: the plan review, with the run or test that covers each finding.
 - doc/design_notes.rst: design failures met so far, with cause and fix.
 - doc/corner_crossings.rst: the shortest benches at the crossings of the specification's ranges.
