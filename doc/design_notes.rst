@@ -120,3 +120,23 @@ Benches on the extracted core
   the wake, porwake, iq and pd decks. Their figures agree within 0.1 mV of output, 1 nA of
   power-down current and 0.011% of output error at READY, so those four decks keep bypass,
   which leaves CI well inside its 30 minutes.
+
+Model, sequencer bench and records
+----------------------------------
+
+- **Model UGB 15% high at ss_cold.** The first card took Cc at its nominal value. Cc and Rz now
+  come from the corner's models.
+- **Model UGB still 4 to 5% high.** With Cc of the MIM alone at each corner the model missed the
+  0.30 pF of wiring between OUT and PG that the extraction carries beside the MIM (7.29 against
+  7.00 pF at tt). The fit now takes Rz and Cc from the core's own OUT-to-PG branch.
+- **Model noise 6% low at tt.** A plain 1/f density did not fit the amplifier's input noise. The
+  flicker exponent is fitted now (0.87 at tt).
+- **False operating point of the model.** Its pass law's channel-length factor could reach zero,
+  which allowed a solution with VOUT at 4 V. The factor now acts on positive source-drain voltage
+  alone.
+- **Repeated time stamps in the sequencer bench.** wrdata's default precision wrote equal times
+  near the clock edges, and the checker stopped. The deck sets 12 digits, and the checker accepts
+  equal times but fails on time running backwards.
+- **Float residues in the line record.** Averaging the output before each step printed rises of
+  2e-13 mV where the output never moved that way. The record now reads the value at the start of
+  the edge.

@@ -236,11 +236,14 @@ def main(argv):
     parser.add_argument("run", type=Path, help="folder left by signoff run signoff/bruma.toml")
     parser.add_argument("--wake", type=Path, help="run folder of the wake bench, if not the first")
     parser.add_argument("--out", type=Path, default=Path(__file__).resolve().parent, help="folder for the PNGs")
+    parser.add_argument("--label", help="the run's name in the titles, such as the CI run it comes from")
     arguments = parser.parse_args(argv[1:])
 
     try:
         run = Run(arguments.run)
         wake_run = Run(arguments.wake) if arguments.wake else run
+        if arguments.label:
+            run.name = wake_run.name = arguments.label
         print(f"reading {run.name}" + (f", wake-up from {wake_run.name}" if wake_run is not run else ""))
         arguments.out.mkdir(parents=True, exist_ok=True)
         plot_loop(run, arguments.out)

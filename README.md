@@ -37,7 +37,7 @@ The core (bias, error amplifier and compensation) is drawn by layout/bruma_core.
 
 ## Results
 
-Worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification. The column "Extracted core" is from the whole `signoff run signoff/bruma.toml` in the clean-clone `.ci/run` of 2026-12-25 after the core was drawn, in which every bench simulates Magic's extraction of the core with its wiring capacitance, and the pass device, power-down network, power-on reset and kit cells as their schematics. The row core_start is from the `signoff run signoff/bruma_core.toml` of the same CI run. The column "Schematic" repeats the worst figure of the earlier run on the core's schematic with estimated wire loads, for comparison.
+The datasheet, doc/datasheet.rst, gives every figure with its corner, its source and its run, with the main curves and the area. Below is the worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification. The column "Extracted core" is from the whole `signoff run signoff/bruma.toml` in the clean-clone `.ci/run` of 2026-12-25 on commit 08e368b, which ended SIGNOFF PASS, in which every bench simulates Magic's extraction of the core with its wiring capacitance, and the pass device, power-down network, power-on reset and kit cells as their schematics. The row core_start is from the `signoff run signoff/bruma_core.toml` of the same CI run. The column "Schematic" repeats the worst figure of the earlier run on the core's schematic with estimated wire loads, for comparison.
 
 | Row | Limit | Extracted core | Where | Schematic |
 |---|---|---|---|---|
@@ -58,6 +58,11 @@ Worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification.
 | Core alone, bias start-up to within 5% (core_start) | at most 1 us | 0.66 us | ss_hot | no row then |
 | Quiescent current, no load, tt | at most 120 uA | 79.4 uA | tt | 79.4 uA |
 | Power-down current, ff_hot (stretch) | at most 1 uA | 0.39 uA, of which 0.38 uA is the Liberty estimate of the sequencer | ff_hot | 0.39 uA |
+| Model against transistors, PSRR at 10 kHz (model_psrr) | at most 3 dB | 0.036 dB (model and extraction) | ss_hot | no row then |
+| Sequencer bench around the model, failed checks | 0 | 0 (RTL and model) | tt | no row then |
+| Reset test in Icarus, unknown outputs | 0 | 0 (RTL) | | no row then |
+| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7.7 ns and 0.15 ns (routed by the stock flow) | slow, fast | no row then |
+| Sequencer routing and design-rule violations | 0 | 0 (routed by the stock flow) | | no row then |
 
 Two rows of the project's own, from the same run, wake the whole macro through a 10 us VIN ramp with EN tied to VIN:
 
@@ -66,7 +71,7 @@ Two rows of the project's own, from the same run, wake the whole macro through a
 | Output after a 10 us VIN ramp with EN tied to VIN (own row) | 1.372 to 1.428 V | 1.4002 to 1.4005 V | every corner | 1.4002 to 1.4005 V |
 | Output error when READY rises after that ramp (own row) | at most 1% | 0.0008% | ss_hot | 0% |
 
-The extraction slows the bias start-up through the wiring on the beta multiplier's gates (doc/design_notes.rst). The model agreement, logic bench, reset test and flow rows have no bench yet and stand in signoff/pending.
+The extraction slows the bias start-up through the wiring on the beta multiplier's gates (doc/design_notes.rst). Each of the four planted faults (tests/faults/) was caught in that CI run: Cc at a tenth of its side fails pm, the amplifier's tail with half its units fails psrr_10k, a swapped pair unit fails the core's LVS, and READY at the soft-start count fails the sequencer bench.
 
 ## Pins
 
