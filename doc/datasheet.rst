@@ -255,14 +255,15 @@ of the same run gives READY 7.726 us after EN at every corner on the extraction,
 within 0.011% of its settled value.
 
 The soft-start charges VREF_SS from VREF with a time constant of at most 0.82 us, so the output
-rises without overshoot. Dropping EN at any point returns every output to its power-down state
+rises to at most 1.403 V (wake_peak in the CI run). Dropping EN at any point returns every output to its power-down state
 at once, and the next rise of EN starts the whole sequence again. The clock is stopped by EN at
 the pin and by a latch-based gate in the sequencer once READY is up.
 
-VOUT is not regulated before READY. When BIAS_EN rises the error amplifier starts with both
-inputs near 0 V and briefly pulls the pass gate down. In the wake bench at tt, 5 mA and 100 pF
-this lifts VOUT to 0.13 V on a first wake and to 0.72 V on a wake 2 us after power-down, for
-less than 0.1 us. The load must not rely on VOUT until READY is high.
+VOUT is not regulated before READY. In the wake bench of the CI run, 0.2 to 0.4 us after BIAS_EN
+rises and before SS_EN, VOUT pulses up to 0.88 V on a first wake (ff_hot, 0.1 mA, 0 pF) and up to
+1.09 V on the wake that follows a 2 us power-down (ss_hot, 5 mA, 100 pF), for under 0.1 us at tt.
+The pulse stays below the 1.47 V of the wake-up row, and its cause is not traced yet. The load
+must not rely on VOUT until READY is high.
 
 Verilog-A model
 ---------------
