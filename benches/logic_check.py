@@ -1,7 +1,12 @@
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from meas.bruma_meas import MeasureError, read_named_waves  # noqa: E402
 
 PERIOD = 20e-9
 VOUT_NOMINAL = 1.40
@@ -24,26 +29,13 @@ ALIVE_PCT = 2.0
 PHASES = ("bias wait", "soft-start", "settle", "after READY")
 
 
-class WaveError(Exception):
-    pass
+# A bad wave file and a stimulus the checks can't read fail alike
+WaveError = MeasureError
 
 
 def read_waves(path):
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise WaveError(f"{path}: {error}") from error
-    if tuple(header) != COLUMNS:
-        raise WaveError(f"{path}: columns {header}, expected {list(COLUMNS)}")
-    if rows.shape[0] < 2 or rows.shape[1] != len(COLUMNS):
-        raise WaveError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns")
-    if not np.all(np.isfinite(rows)):
-        raise WaveError(f"{path}: a value is not a number")
-    if np.any(np.diff(rows[:, 0]) < 0):
-        raise WaveError(f"{path}: time runs backwards")
-    return {name.removeprefix("v(").removesuffix(")"): rows[:, i] for i, name in enumerate(COLUMNS)}
+    # wrdata can repeat a time stamp at a clock edge
+    return read_named_waves(path, COLUMNS, strictly_increasing=False)
 
 
 def crossings(time, value, level, rising=True):

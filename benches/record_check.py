@@ -7,7 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from meas.bruma_meas import MeasureError, settling_time  # noqa: E402
+from meas.bruma_meas import MeasureError, read_named_waves, settling_time  # noqa: E402
 
 COLUMNS = {
     "ramp": ("time", "v(vin)", "v(por_n)", "v(ready)", "v(vout)"),
@@ -32,22 +32,7 @@ VIN_TOLERANCE = 0.01
 
 
 def read_waves(path, record):
-    columns = COLUMNS[record]
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if tuple(header) != columns:
-        raise MeasureError(f"{path}: columns {header}, expected {list(columns)}")
-    if rows.shape[0] < 2 or rows.shape[1] != len(columns):
-        raise MeasureError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns")
-    if not np.all(np.isfinite(rows)):
-        raise MeasureError(f"{path}: a value is not a number")
-    if np.any(np.diff(rows[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return {name.removeprefix("v(").removesuffix(")"): rows[:, i] for i, name in enumerate(columns)}
+    return read_named_waves(path, COLUMNS[record])
 
 
 def rising(time, value):

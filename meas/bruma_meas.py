@@ -236,3 +236,28 @@ def psrr_error_db(transistor_path, model_path, f):
     freq_t, (ratio_t,) = read_wrdata(transistor_path, 1, True)
     freq_m, (ratio_m,) = read_wrdata(model_path, 1, True)
     return abs(psrr_db(freq_m, ratio_m, f) - psrr_db(freq_t, ratio_t, f))
+
+
+def read_named_waves(path, columns, strictly_increasing=True):
+    """Returns {name: values} from a wrdata file with one time scale and vector names.
+
+    The file is written with wr_singlescale and wr_vecnames, so its first line
+    names the columns, and v(x) comes back as x. Equal time stamps are allowed
+    only where strictly_increasing is false.
+    """
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if tuple(header) != tuple(columns):
+        raise MeasureError(f"{path}: columns {header}, expected {list(columns)}")
+    if rows.shape[0] < 2 or rows.shape[1] != len(columns):
+        raise MeasureError(f"{path}: {rows.shape[0]} rows of {rows.shape[1]} columns")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not a number")
+    steps = np.diff(rows[:, 0])
+    if np.any(steps <= 0 if strictly_increasing else steps < 0):
+        raise MeasureError(f"{path}: time " + ("does not increase" if strictly_increasing else "runs backwards"))
+    return {name.removeprefix("v(").removesuffix(")"): rows[:, i] for i, name in enumerate(columns)}
