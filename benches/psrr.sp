@@ -15,7 +15,7 @@ XPWR vin 0 pg vout vref vref_ss vin vin bruma_pwr
 
 * LOAD
 ILOAD vout 0 {iload}
-CLOAD vout 0 0
+CLOAD vout 0 {cload}
 
 .control
 save vout xcore.xbias.rs
