@@ -26,7 +26,7 @@ print vout_op_v ibias_ua
 if abs(vout_op_v - vout_nom) > vout_tol | ibias_ua < ibias_half * 1e6
   echo "BRUMA not alive"
 else
-  ac dec 40 100 100meg
+  ac dec 40 10 100meg
   let ratio = v(vout)
   wrdata supply_gain.dat ratio
 end

@@ -33,7 +33,7 @@ RLOAD vout 0 {1.4/iload}
 CLOAD vout 0 {cload}
 
 .control
-save vout ready en @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id]
+save vout ready en xtop.ss_en @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id]
 tran 1n 25u 0 2n
 meas tran m_en1 when v(en)=vhalf rise=1
 meas tran m_en2 when v(en)=vhalf rise=2
@@ -44,6 +44,12 @@ meas tran m_vready2 find v(vout) when v(ready)=vhalf rise=2
 meas tran m_vsettled1 avg v(vout) from=11.5u to=12u
 meas tran m_vsettled2 avg v(vout) from=24.5u to=25u
 meas tran m_peak max v(vout) from=0 to=25u
+meas tran m_ss1 when v(xtop.ss_en)=vhalf rise=1
+meas tran m_ss2 when v(xtop.ss_en)=vhalf rise=2
+meas tran m_ven1 find v(vout) when v(en)=vhalf rise=1
+meas tran m_ven2 find v(vout) when v(en)=vhalf rise=2
+meas tran m_pre1 max v(vout) from=$&m_en1 to=$&m_ss1
+meas tran m_pre2 max v(vout) from=$&m_en2 to=$&m_ss2
 meas tran m_ibl find @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id] at=25u
 let ibias_ua = m_ibl / ibl_units * 1e6
 print ibias_ua
@@ -57,12 +63,19 @@ if abs(m_vready2 / m_vsettled2 - 1) * 100 > err_ready_pct
   let err_ready_pct = abs(m_vready2 / m_vsettled2 - 1) * 100
 end
 let peak_v = m_peak
+
+* GLITCH BEFORE SOFT-START
+* The output's rise between EN and SS_EN, above its value at EN, worst of both wakes
+let glitch_mv = (m_pre1 - m_ven1) * 1e3
+if (m_pre2 - m_ven2) * 1e3 > glitch_mv
+  let glitch_mv = (m_pre2 - m_ven2) * 1e3
+end
 let vout_v = m_vsettled2
 
 if abs(m_vsettled1 - vout_nom) > vout_tol | abs(m_vsettled2 - vout_nom) > vout_tol | ibias_ua < ibias_half * 1e6
   echo "BRUMA not alive"
 else
-  print t_ready_us err_ready_pct peak_v vout_v
+  print t_ready_us err_ready_pct peak_v vout_v glitch_mv
   wrdata wake.dat v(vout) v(en) v(ready)
 end
 .endc

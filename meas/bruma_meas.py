@@ -143,6 +143,15 @@ def psrr_db(freq, vout_over_vin, f):
     return -gain_at(freq, vout_over_vin, f)[0]
 
 
+def worst_psrr_db(freq, vout_over_vin, f_low, f_high):
+    """Lowest PSRR in dB over [f_low, f_high], which the sweep must cover."""
+    freq = np.asarray(freq, dtype=float)
+    if freq[0] > f_low * (1 + 1e-9) or freq[-1] < f_high * (1 - 1e-9):
+        raise MeasureError(f"sweep {freq[0]:g} to {freq[-1]:g} Hz does not cover {f_low:g} to {f_high:g} Hz")
+    inside = (freq >= f_low * (1 - 1e-9)) & (freq <= f_high * (1 + 1e-9))
+    return float(-np.max(_magnitude_db(np.asarray(vout_over_vin)[inside])))
+
+
 # NOISE
 
 def integrated_noise(freq, density, f_low, f_high):
@@ -210,6 +219,15 @@ def undershoot(time, value, t_before, t_start, t_end):
     before = float(np.interp(t_before, time, value))
     window = (time >= t_start) & (time <= t_end)
     return before - float(np.min(value[window]))
+
+
+def peak_after(time, value, t_start):
+    """Highest value from t_start to the end of the record."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= t_start < time[-1]:
+        raise MeasureError(f"start {t_start:g} s is outside the record")
+    return float(np.max(value[time >= t_start]))
 
 
 def corner_frequency(freq, response, f_ref, drop_db=3.0):

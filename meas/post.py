@@ -10,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import numpy as np  # noqa: E402
 
 from meas.bruma_meas import (MeasureError, corner_frequency, gain_at, gain_margin_db,  # noqa: E402
-                             integrated_noise, phase_margin, psrr_db, read_wrdata, settling_time,
-                             tian_loop_gain, undershoot)
+                             integrated_noise, peak_after, phase_margin, psrr_db, read_wrdata,
+                             settling_time, tian_loop_gain, undershoot, worst_psrr_db)
 
 
 def loop(folder):
@@ -40,7 +40,8 @@ def loop(folder):
 
 def psrr(folder):
     freq, (ratio,) = read_wrdata(folder / "supply_gain.dat", 1, True)
-    return {"psrr_10k_db": psrr_db(freq, ratio, 1e4), "psrr_1m_db": psrr_db(freq, ratio, 1e6)}
+    return {"psrr_10k_db": psrr_db(freq, ratio, 1e4), "psrr_1m_db": psrr_db(freq, ratio, 1e6),
+            "worst_db": worst_psrr_db(freq, ratio, 10.0, 100e6)}
 
 
 def noise(folder):
@@ -57,6 +58,7 @@ def step(folder):
         "undershoot_mv": undershoot(time, vout, 19.9e-6, 20e-6, 30e-6) * 1e3,
         "settle_us": settling_time(time[high], vout[high], 20e-6, final, 0.01 * final) * 1e6,
         "overshoot_mv": undershoot(time, -vout, 29.9e-6, 30e-6, 40e-6) * 1e3,
+        "release_peak_v": peak_after(time, vout, 30e-6),
     }
 
 

@@ -8,7 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from meas.bruma_meas import (MeasureError, corner_frequency, gain_at, gain_margin_db, integrated_noise,  # noqa: E402
-                             phase_margin, psrr_db, read_wrdata, settling_time, tian_loop_gain, undershoot)
+                             peak_after, phase_margin, psrr_db, read_wrdata, settling_time, tian_loop_gain,
+                             undershoot, worst_psrr_db)
 
 CASES = Path(__file__).parent / "cases"
 FREQ = np.logspace(0, 9, 901)
@@ -137,6 +138,23 @@ def test_gain_and_phase_of_one_pole():
     assert phase_deg == pytest.approx(-45, abs=0.1)
 
 
+@pytest.mark.parametrize("peak_hz", [2e5, 3e7])
+def test_worst_psrr_at_a_resonance(peak_hz):
+    s = 1j * FREQ
+    wn = 2 * math.pi * peak_hz
+    # supply gain 0.01 at low frequency with a resonance of Q 10 that reaches 0.1 at peak_hz
+    ratio = 0.01 * wn ** 2 / (s ** 2 * (2 * math.pi) ** 2 + 2 * math.pi * s * wn / 10 + wn ** 2)
+    assert worst_psrr_db(FREQ, ratio, 10, 1e8) == pytest.approx(20, abs=0.25)
+    assert worst_psrr_db(FREQ, ratio, 10, peak_hz / 3) > 38
+
+
+def test_worst_psrr_below_zero_and_sweep_too_short():
+    ratio = 2 / (1 + 1j * FREQ / 1e9)
+    assert worst_psrr_db(FREQ, ratio, 10, 1e8) == pytest.approx(-6.02, abs=0.01)
+    with pytest.raises(MeasureError, match="cover"):
+        worst_psrr_db(FREQ[200:], ratio[200:], 10, 1e8)
+
+
 def test_psrr_outside_sweep_fails():
     with pytest.raises(MeasureError, match="outside"):
         psrr_db(FREQ[:300], 0.01 * np.ones(300), 1e6)
@@ -223,6 +241,17 @@ def test_undershoot_sign_and_size():
     assert -1e-3 < undershoot(time, overshoot_only, 1.9e-6, 2e-6, 5e-6) <= 0
     with pytest.raises(MeasureError):
         undershoot(time, value, 1.9e-6, 2e-6, 20e-6)
+
+
+@pytest.mark.parametrize("later", [False, True])
+def test_peak_after_start(later):
+    time = np.linspace(0, 10e-6, 1001)
+    value = 1.4 + 0.05 * np.exp(-((time - 3e-6) / 0.2e-6) ** 2) + 0.09 * np.exp(-((time - 7e-6) / 0.2e-6) ** 2)
+    if later:
+        value = value[::-1]
+    assert peak_after(time, value, 5e-6) == pytest.approx(1.49 if not later else 1.45, abs=1e-3)
+    with pytest.raises(MeasureError, match="outside"):
+        peak_after(time, value, 12e-6)
 
 
 # NODE POLES
