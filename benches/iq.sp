@@ -26,17 +26,20 @@ XTOP vin 0 vref vout en clk ready bruma
 CLOAD vout 0 0
 
 .control
-save vout vin#branch vrefs#branch @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id]
+save vout vin#branch vrefs#branch vens#branch @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id]
 tran 1n 16u 0 2n
 meas tran m_vout avg v(vout) from=12u to=16u
 meas tran m_ibl find @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id] at=16u
 meas tran m_ivin avg i(vin) from=12u to=16u
+meas tran m_ivref avg i(vrefs) from=12u to=16u
+meas tran m_iven avg i(vens) from=12u to=16u
 let ibias_ua = m_ibl / ibl_units * 1e6
 print ibias_ua
 if abs(m_vout - vout_nom) > vout_tol | ibias_ua < ibias_half * 1e6
   echo "BRUMA not alive"
 else
-  let iq_analog_ua = -m_ivin * 1e6
+  * every source that feeds the macro: the supply, the reference and the enable pin
+  let iq_analog_ua = (abs(m_ivin) + abs(m_ivref) + abs(m_iven)) * 1e6
   print iq_analog_ua
 end
 .endc

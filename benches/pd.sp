@@ -30,7 +30,7 @@ RLOAD vout 0 14k
 CLOAD vout 0 100p
 
 .control
-save vout ready vin#branch vrefs#branch @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id]
+save vout ready vin#branch vrefs#branch vens#branch @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id]
 tran 1n 18u 0 2n
 meas tran m_vout_on avg v(vout) from=9.5u to=10u
 meas tran m_ibl find @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id] at=10u
@@ -38,6 +38,7 @@ meas tran m_vout max v(vout) from=16u to=18u
 meas tran m_ready max v(ready) from=16u to=18u
 meas tran m_ivin avg i(vin) from=16u to=18u
 meas tran m_ivref avg i(vrefs) from=16u to=18u
+meas tran m_iven avg i(vens) from=16u to=18u
 let ibias_ua = m_ibl / ibl_units * 1e6
 print ibias_ua
 if abs(m_vout_on - vout_nom) > vout_tol | ibias_ua < ibias_half * 1e6
@@ -46,7 +47,7 @@ else
   if m_vout > 0.05 | m_ready > 0.05
     echo "BRUMA not powered down"
   else
-    let ipd_analog_ua = (abs(m_ivin) + abs(m_ivref)) * 1e6
+    let ipd_analog_ua = (abs(m_ivin) + abs(m_ivref) + abs(m_iven)) * 1e6
     print ipd_analog_ua
   end
 end

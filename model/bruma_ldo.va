@@ -6,7 +6,7 @@
 module bruma_ldo_va(VIN, VSS, VREF, VOUT, BIAS_EN, SS_EN, SS_DONE, FB, INP);
     inout VIN, VSS, VREF, VOUT, BIAS_EN, SS_EN, SS_DONE, FB, INP;
     electrical VIN, VSS, VREF, VOUT, BIAS_EN, SS_EN, SS_DONE, FB, INP;
-    electrical PG, VREF_SS, ZMID, BIAS, AMP;
+    electrical PG, VREF_SS, ZMID, BIAS, AMP, SENSE;
 
     // The defaults are the tt fit, so that an empty .model card runs.
 
@@ -29,6 +29,10 @@ module bruma_ldo_va(VIN, VSS, VREF, VOUT, BIAS_EN, SS_EN, SS_DONE, FB, INP);
     parameter real sv_white = 7.8103e-16 from [0:inf);      // tt fit, input noise density, V2/Hz
     parameter real f_flicker = 4.8070e+04 from [0:inf);     // tt fit, flicker corner
     parameter real flicker_exponent = 8.7000e-01 from (0:2); // tt fit
+
+    // SUPPLY-RIPPLE INJECTOR
+    parameter real c_inj = 0.0 from [0:inf);                // VIN to PG, fitted with the rest of the core held apart
+    parameter real f_inj = 1.0e7 from (0:inf);              // sense pole
 
     // PASS DEVICE
     parameter real i_spec = 1.1738e-03 from (0:inf);        // tt fit, specific current
@@ -116,6 +120,12 @@ module bruma_ldo_va(VIN, VSS, VREF, VOUT, BIAS_EN, SS_EN, SS_DONE, FB, INP);
         I(PG, VSS) <+ bias * g_pg_vss * (V(PG, VSS) - v_pg_vss);
         I(PG, VIN) <+ ddt(c_pg_vin * V(PG, VIN));
         I(PG, VSS) <+ ddt(c_pg_vss * V(PG, VSS));
+
+        // SUPPLY-RIPPLE INJECTOR
+        // SENSE follows VIN behind the sense pole, and PG takes c_inj times its slope
+        I(SENSE, VSS) <+ V(SENSE, VSS) - V(VIN, VSS);
+        I(SENSE, VSS) <+ ddt(V(SENSE, VSS) / (`M_TWO_PI * f_inj));
+        I(VIN, PG) <+ bias * en_soft * c_inj * ddt(V(SENSE, VSS));
 
         // PASS DEVICE
         v_sg = V(VIN, PG);

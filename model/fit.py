@@ -22,6 +22,9 @@ F_LOW = 1e3
 F_CAP = 1e6
 F_EXCESS = 2e6
 
+# Band on which the injector's sense pole is read
+INJECTOR_BAND = (1e5, 2e7)
+
 # Gate-source sweep of the pass device and the source-drain voltages of its curves
 VSG_SWEEP = (0.30, 1.20, 0.01)
 VSD_CURVES = (0.05, 0.10, 0.15, 0.20, 0.30, 0.45, 0.60)
@@ -36,7 +39,7 @@ REGULATOR = """
 VIN_R vin_r 0 DC {vdd} AC 1
 VREFS_R vrefs_r 0 DC 0.7 AC 0
 RREF_R vrefs_r vref_r 10k noisy=0
-XCORE_R vin_r 0 vin_r fb_r vref_ss_r pg_r vout_r ibl_core_r bruma_core
+XCORE_R vin_r 0 vin_r vin_r vin_r fb_r vref_ss_r pg_r vout_r ibl_core_r bruma_core
 VIBL_R ibl_core_r ibl_r 0
 XPASS_R vin_r 0 pg_r vout_r fb_r ibl_r bruma_pass
 XPWR_R vin_r 0 pg_r vout_r vref_r vref_ss_r vin_r vin_r bruma_pwr
@@ -50,7 +53,7 @@ CORE = """
 VIN_G vin_g 0 {vdd}
 VINP_G inp_g 0 DC 0.7 AC 1
 VINN_G inn_g 0 0.7
-XCORE_G vin_g 0 vin_g inp_g inn_g pg_g out_g ibl_g bruma_core
+XCORE_G vin_g 0 vin_g vin_g vin_g inp_g inn_g pg_g out_g ibl_g bruma_core
 VSENSE_G pg_g hold_g 0
 VHOLD_G hold_g 0 1.2
 VOUT_G out_g hold_g 0.2
@@ -58,20 +61,29 @@ VIBL_G ibl_g 0 0.5
 HSENSE_G sense_g 0 VSENSE_G 1
 
 * CORE, SUPPLY COUPLING
+* Once with the injector held off (SRC_EN low) and once running, so that the
+* injector is fitted on its own and c_pg_vin keeps its meaning
 VIN_V vin_v 0 DC {vdd} AC 1
 VINP_V inp_v 0 0.7
 VINN_V inn_v 0 0.7
-XCORE_V vin_v 0 vin_v inp_v inn_v pg_v out_v ibl_v bruma_core
+XCORE_V vin_v 0 vin_v vin_v 0 inp_v inn_v pg_v out_v ibl_v bruma_core
 VSENSE_V pg_v hold_v 0
 VHOLD_V hold_v 0 1.2
 VOUT_V out_v hold_v 0.2
 VIBL_V ibl_v 0 0.5
+VINP_J inp_j 0 0.7
+VINN_J inn_j 0 0.7
+XCORE_J vin_v 0 vin_v vin_v vin_v inp_j inn_j pg_j out_j ibl_j bruma_core
+VSENSE_J pg_j hold_j 0
+VHOLD_J hold_j 0 1.2
+VOUT_J out_j hold_j 0.2
+VIBL_J ibl_j 0 0.5
 
 * CORE, ADMITTANCE AT PG
 VIN_Y vin_y 0 {vdd}
 VINP_Y inp_y 0 0.7
 VINN_Y inn_y 0 0.7
-XCORE_Y vin_y 0 vin_y inp_y inn_y pg_y out_y ibl_y bruma_core
+XCORE_Y vin_y 0 vin_y vin_y vin_y inp_y inn_y pg_y out_y ibl_y bruma_core
 VSENSE_Y pg_y hold_y 0
 VHOLD_Y hold_y 0 DC 1.2 AC 1
 VOUT_Y out_y hold_y 0.2
@@ -83,7 +95,7 @@ VIBL_Y ibl_y 0 0.5
 VIN_C vin_c 0 {vdd}
 VINP_C inp_c 0 0.7
 VINN_C inn_c 0 0.7
-XCORE_C vin_c 0 vin_c inp_c inn_c pg_c out_c ibl_c bruma_core
+XCORE_C vin_c 0 vin_c vin_c vin_c inp_c inn_c pg_c out_c ibl_c bruma_core
 VSENSE_C pg_c 0 1.2
 VOUT_C out_c 0 DC 1.4 AC 1
 VIBL_C ibl_c 0 0.5
@@ -93,12 +105,12 @@ VIBL_C ibl_c 0 0.5
 VIN_P vin_p 0 {vdd}
 VINP_P inp_p 0 1.0
 VINN_P inn_p 0 0.7
-XCORE_P vin_p 0 vin_p inp_p inn_p pg_p out_p ibl_p bruma_core
+XCORE_P vin_p 0 vin_p vin_p vin_p inp_p inn_p pg_p out_p ibl_p bruma_core
 VHOLD_P pg_p 0 1.2
 VOUT_P out_p pg_p 0.2
 VIBL_P ibl_p 0 0.5
 VINP_M inp_m 0 0.4
-XCORE_M vin_p 0 vin_p inp_m inn_p pg_m out_m ibl_m bruma_core
+XCORE_M vin_p 0 vin_p vin_p vin_p inp_m inn_p pg_m out_m ibl_m bruma_core
 VHOLD_M pg_m 0 1.2
 VOUT_M out_m pg_m 0.2
 VIBL_M ibl_m 0 0.5
@@ -220,10 +232,11 @@ print fit_ipulldown_high fit_core_idc fit_iout_plus fit_iout_minus
 ac dec 40 100 100meg
 let core_gm = i(vsense_g)
 let core_vin = i(vsense_v)
+let core_vin_src = i(vsense_j)
 let core_ypg = -i(vsense_y)
 let core_yinp = -i(vinp_g)
 let core_series = i(vsense_c)
-wrdata core_ac.dat core_gm core_vin core_ypg core_yinp core_series
+wrdata core_ac.dat core_gm core_vin core_vin_src core_ypg core_yinp core_series
 let pass_pg_pg = -i(vpg_a1)
 let pass_out_pg = -i(vout_a1)
 let pass_pg_out = -i(vpg_a2)
@@ -249,12 +262,12 @@ wrdata core_noise.dat inoise_spectrum
 
 # Sources set to the fit point: (source, vector of the regulator's operating point)
 FIT_POINT_SOURCES = [
-    *[(f"vinp_{k}", "fb_dc") for k in "gvyc"],
-    *[(f"vinn_{k}", "vref_ss_dc") for k in "gvycp"],
-    *[(f"vhold_{k}", "pg_dc") for k in "gvypm"],
+    *[(f"vinp_{k}", "fb_dc") for k in "gvjyc"],
+    *[(f"vinn_{k}", "vref_ss_dc") for k in "gvjycp"],
+    *[(f"vhold_{k}", "pg_dc") for k in "gvjypm"],
     ("vsense_c", "pg_dc"), ("vout_c", "vout_dc"), ("vibl_c", "ibl_dc"),
-    *[(f"vout_{k}", "out_pg") for k in "gvypm"],
-    *[(f"vibl_{k}", "ibl_dc") for k in "gvypm"],
+    *[(f"vout_{k}", "out_pg") for k in "gvjypm"],
+    *[(f"vibl_{k}", "ibl_dc") for k in "gvjypm"],
     ("vinp_p", "inp_plus"), ("vinp_m", "inp_minus"),
     *[(f"vpg_a{k}", "pg_dc") for k in "123"],
     *[(f"vout_a{k}", "vout_dc") for k in "123"],
@@ -289,7 +302,7 @@ VIN_S vin_s 0 {{vdd}}
 VEN_S en_s 0 PWL(0 0 0.2u 0 0.201u {{vdd}})
 VINP_S inp_s 0 {fb_dc}
 VINN_S inn_s 0 {vref_ss_dc}
-XCORE_S vin_s 0 en_s inp_s inn_s pg_s out_s ibl_s bruma_core
+XCORE_S vin_s 0 en_s vin_s vin_s inp_s inn_s pg_s out_s ibl_s bruma_core
 VHOLD_S pg_s 0 {pg_dc}
 VOUT_S out_s pg_s {out_pg}
 VIBL_S ibl_s ibl_load_s 0
@@ -396,21 +409,59 @@ def _at(freq, values, f):
     return complex(np.interp(math.log10(f), x, values.real), np.interp(math.log10(f), x, values.imag))
 
 
-def fit_core(folder, log):
-    freq, (gm, vin, ypg, yinp, series) = read_wrdata(folder / "core_ac.dat", 5, True)
-    gm1 = _at(freq, gm, F_LOW).real
-    if gm1 <= 0:
-        raise MeasureError(f"amplifier transconductance {gm1:g} S is not positive: wrong sign")
-    lag = -math.atan2(_at(freq, gm, F_EXCESS).imag, _at(freq, gm, F_EXCESS).real)
-    f_amp = F_EXCESS / math.tan(lag) if lag > 1e-3 else 1e9
+def fit_injector(freq, held, running):
+    """c_inj and f_inj from the VIN-to-PG current with the injector held off and running.
+
+    Their difference is s c_inj / (1 + j f / f_inj), so jw over it is 1 / c_inj
+    plus j f / (f_inj c_inj): a constant real part and an imaginary part
+    proportional to f, each fitted by least squares on the band.
+    """
+    freq = np.asarray(freq, dtype=float)
+    band = (freq >= INJECTOR_BAND[0]) & (freq <= INJECTOR_BAND[1])
+    if np.count_nonzero(band) < 4:
+        raise MeasureError(f"the sweep has too few points from {INJECTOR_BAND[0]:g} to {INJECTOR_BAND[1]:g} Hz")
+    injected = np.asarray(running, dtype=complex)[band] - np.asarray(held, dtype=complex)[band]
+    if np.any(injected == 0):
+        raise MeasureError("the injector moves no current into PG")
+    f = freq[band]
+    inverse = 2j * np.pi * f / injected
+    real = float(np.mean(inverse.real))
+    slope = float(np.sum(f * inverse.imag) / np.sum(f * f))
+    if real <= 0:
+        raise MeasureError("the injector lowers PG when VIN rises: wrong sign")
+    if slope <= 0:
+        raise MeasureError("the injector's current leads its capacitance: no sense pole")
+    return 1 / real, real / slope
+
+
+def admittance_at_pg(freq, vin, vin_running, ypg):
+    """Output conductances and capacitances at PG, split between VIN and VSS, and the injector.
+
+    vin is the VIN-to-PG current with the injector held off. Taken with it
+    running, the injection would stand in c_pg_vin and leave c_pg_vss negative.
+    """
     g_vin = _at(freq, vin, F_LOW).real
     g_total = _at(freq, ypg, F_LOW).real
     w = 2 * math.pi * F_CAP
     c_vin = _at(freq, vin, F_CAP).imag / w
     c_total = _at(freq, ypg, F_CAP).imag / w
-    c_inp = _at(freq, yinp, F_CAP).imag / w
     if g_total <= 0 or c_total <= 0:
         raise MeasureError(f"admittance at PG {g_total:g} S, {c_total:g} F is not passive")
+    if c_total < c_vin:
+        raise MeasureError(f"c_pg_vss = {c_total - c_vin:g} F is negative: the supply coupling holds an injection")
+    c_inj, f_inj = fit_injector(freq, vin, vin_running)
+    return {"g_pg_vin": g_vin, "g_pg_vss": g_total - g_vin, "c_pg_vin": c_vin, "c_pg_vss": c_total - c_vin,
+            "c_inj": c_inj, "f_inj": f_inj}
+
+
+def fit_core(folder, log):
+    freq, (gm, vin, vin_running, ypg, yinp, series) = read_wrdata(folder / "core_ac.dat", 6, True)
+    gm1 = _at(freq, gm, F_LOW).real
+    if gm1 <= 0:
+        raise MeasureError(f"amplifier transconductance {gm1:g} S is not positive: wrong sign")
+    lag = -math.atan2(_at(freq, gm, F_EXCESS).imag, _at(freq, gm, F_EXCESS).real)
+    f_amp = F_EXCESS / math.tan(lag) if lag > 1e-3 else 1e9
+    c_inp = _at(freq, yinp, F_CAP).imag / (2 * math.pi * F_CAP)
 
     i_high, i_low = printed(log, "fit_iout_plus"), printed(log, "fit_iout_minus")
     if not (i_high > 0 > i_low):
@@ -442,8 +493,7 @@ def fit_core(folder, log):
 
     return {
         "gm1": gm1, "i_max": min(i_high, -i_low), "f_amp": f_amp,
-        "g_pg_vin": g_vin, "g_pg_vss": g_total - g_vin,
-        "c_pg_vin": c_vin, "c_pg_vss": c_total - c_vin, "c_inp": max(c_inp, 0.0),
+        **admittance_at_pg(freq, vin, vin_running, ypg), "c_inp": max(c_inp, 0.0),
         "sv_white": white, "f_flicker": (flicker / white) ** (1 / exponent), "flicker_exponent": exponent,
         "t_bias": t95 / 3.0,
     }
@@ -583,7 +633,7 @@ def fit_pwr(folder, log, point):
 
 def fit_compensation(folder):
     """Rz and Cc from the core's own branch between OUT and PG, and Cc of the drawn MIM alone."""
-    freq, (*_, series) = read_wrdata(folder / "core_ac.dat", 5, True)
+    freq, (*_, series) = read_wrdata(folder / "core_ac.dat", 6, True)
     r_z = (1 / _at(freq, series, F_CAP)).real
     c_c = _at(freq, series, F_LOW).imag / (2 * math.pi * F_LOW)
     freq_d, (resistor, capacitor) = read_wrdata(folder / "compensation_ac.dat", 2, True)

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from meas.bruma_meas import MeasureError, psrr_db, psrr_error_db, read_wrdata  # noqa: E402
 from model.bench import check_alive  # noqa: E402
-from model.fit import ekv_current, fit_pass_law, printed, run_deck  # noqa: E402
+from model.fit import admittance_at_pg, ekv_current, fit_injector, fit_pass_law, printed, run_deck  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 FREQ = np.logspace(2, 8, 241)
@@ -113,3 +113,42 @@ def test_law_fit_keeps_the_fit_point():
     gds = (ekv_current(law, 1.05, 0.4 + h, ut) - ekv_current(law, 1.05, 0.4 - h, ut)) / (2 * h)
     assert gm == pytest.approx(point[3], rel=0.01)
     assert gds == pytest.approx(point[4], rel=0.01)
+
+
+# CORE WITH THE INJECTOR
+
+def core_at_pg(c_inj, f_inj):
+    """VIN-to-PG current held and running, and the admittance at PG, of a core with an injector."""
+    w = 2 * np.pi * FREQ
+    held = 1.2e-7 + 1j * w * 30e-15
+    running = held + 1j * w * c_inj / (1 + 1j * FREQ / f_inj)
+    ypg = 1.25e-7 + 1j * w * 150e-15
+    return held, running, ypg
+
+
+@pytest.mark.parametrize("c_inj, f_inj", [(7.3e-12, 6e6), (3.6e-12, 9e6)])
+def test_injector_reads_back(c_inj, f_inj):
+    held, running, _ = core_at_pg(c_inj, f_inj)
+    fitted_c, fitted_f = fit_injector(FREQ, held, running)
+    assert fitted_c == pytest.approx(c_inj, rel=0.01)
+    assert fitted_f == pytest.approx(f_inj, rel=0.01)
+
+
+def test_injector_of_the_wrong_sign_fails():
+    held, running, _ = core_at_pg(7.3e-12, 6e6)
+    with pytest.raises(MeasureError, match="wrong sign"):
+        fit_injector(FREQ, held, 2 * held - running)
+
+
+def test_core_with_injector_keeps_its_capacitances():
+    held, running, ypg = core_at_pg(7.3e-12, 6e6)
+    split = admittance_at_pg(FREQ, held, running, ypg)
+    assert split["c_pg_vin"] == pytest.approx(30e-15, rel=0.01)
+    assert split["c_pg_vss"] == pytest.approx(120e-15, rel=0.01)
+    assert split["c_inj"] == pytest.approx(7.3e-12, rel=0.01)
+
+
+def test_injection_counted_in_the_supply_coupling_fails():
+    held, running, ypg = core_at_pg(7.3e-12, 6e6)
+    with pytest.raises(MeasureError, match="c_pg_vss"):
+        admittance_at_pg(FREQ, running, running, ypg)
