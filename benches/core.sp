@@ -18,7 +18,7 @@ XBB bias_in 0 0 vin vin bias_en sky130_fd_sc_hd__buf_2
 * bruma_pass loads PG with the pass gate and IBL with the bleed reference, and its
 * divider closes the loop on INP. Nothing holds PG at VIN before the release, so the
 * pass device is on and VOUT sits near VIN until the amplifier starts.
-XCORE vin 0 bias_en fb vref pg vout ibl bruma_core
+XCORE vin 0 bias_en bias_en bias_en fb vref pg vout ibl bruma_core
 XPASS vin 0 pg vout fb ibl bruma_pass
 
 * LOAD

@@ -16,7 +16,7 @@ RREF vrefs vref 10k
 
 * REGULATOR, OPENED AT FB
 * bruma_ldo with a 0 V probe between the divider tap and the amplifier input
-XCORE vin 0 vin fb_ea vref_ss pg vout ibl bruma_core
+XCORE vin 0 vin vin vin fb_ea vref_ss pg vout ibl bruma_core
 XPASS vin 0 pg vout fb ibl bruma_pass
 XPWR vin 0 pg vout vref vref_ss vin vin bruma_pwr
 VPROBE fb_ea fb DC 0 AC 1
@@ -27,7 +27,7 @@ ILOAD vout 0 DC {iload} AC 0
 CLOAD vout 0 {cload}
 
 .control
-save vout fb fb_ea xcore.xbias.rs xcore.xea.foldp xcore.xea.mirror vprobe#branch
+save vout fb fb_ea xcore.xbias.rs xcore.foldn xcore.foldp xcore.mirror vprobe#branch
 op
 
 * pole and zero estimates from the operating point of the pass device and Rz, Cc
@@ -51,9 +51,10 @@ else
   let v_return = v(fb)
   let v_forward = v(fb_ea)
   wrdata tian_voltage.dat v_return v_forward
-  let v_fold = v(xcore.xea.foldp)
-  let v_mirror = v(xcore.xea.mirror)
-  wrdata amplifier_nodes.dat v_fold v_mirror
+  let v_sense = v(xcore.foldn)
+  let v_fold = v(xcore.foldp)
+  let v_mirror = v(xcore.mirror)
+  wrdata amplifier_nodes.dat v_sense v_fold v_mirror
   alter VPROBE acmag = 0
   alter IPROBE acmag = 1
   ac dec 40 1 1g

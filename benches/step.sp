@@ -9,7 +9,7 @@ RREF vrefs vref 10k
 
 * REGULATOR
 * bruma_ldo at the top level, so that probes into the core reach its extraction
-XCORE vin 0 vin fb vref_ss pg vout ibl bruma_core
+XCORE vin 0 vin vin vin fb vref_ss pg vout ibl bruma_core
 XPASS vin 0 pg vout fb ibl bruma_pass
 XPWR vin 0 pg vout vref vref_ss vin vin bruma_pwr
 

@@ -1,8 +1,12 @@
-.subckt bruma_bias VIN VSS BIAS_EN IBN1 IBN2 IBL IBP1 IBP2
+.subckt bruma_bias VIN VSS BIAS_EN SS_EN IBN1 IBN2 IBL IBP1 IBP2
 
 * ENABLE INVERTER
 XMINVP disable BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small, L 0.5 for low leakage
 XMINVN disable BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* HOLD INVERTER
+XMHOLDP hold SS_EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMHOLDN hold SS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * PMOS MIRROR
 XMP1 ngate pgate VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 1, about 0.39 uA at tt
@@ -86,7 +90,7 @@ XMOFFP pgate BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 
 XMOFFN ngate disable VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMOFFS sink_gate disable VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPARKIBN1 IBN1 disable VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPARKIBN2 IBN2 disable VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPARKIBN2 IBN2 hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPARKIBL IBL disable VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPARKIBP1 IBP1 BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPARKIBP2 IBP2 BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

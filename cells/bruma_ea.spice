@@ -1,4 +1,4 @@
-.subckt bruma_ea VIN VSS INP INN PG IBN1 IBN2 IBP1 IBP2
+.subckt bruma_ea VIN VSS INP INN PG IBN1 IBN2 IBP1 IBP2 FOLDP FOLDN MIRROR
 
 * TAIL
 * 20 uA from ten copies of the IBP1 reference device
@@ -53,6 +53,14 @@ XMSN10 FOLDN IBN1 VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=6 nf=1 ad=1.74 as=1.74 p
 * NMOS CASCODES
 * The long IBN2 diode holds the sinks at 0.21 to 0.30 V, which sets the low PG swing
 XMNB IBN2 IBN2 VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* IBN2 BYPASS
+* Four gates of 80 um2, about 2.7 pF. Supply ripple reaches IBN2 through the bias mirror,
+* and the cascode gates would turn it into PG current on the FOLDN side, where Cs holds
+* FOLDN to VIN: 8 dB of PSRR at 1 MHz on the extracted core.
+XMCB1 VSS IBN2 VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCB2 VSS IBN2 VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCB3 VSS IBN2 VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMCB4 VSS IBN2 VSS VSS sky130_fd_pr__nfet_01v8 L=8 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNCP MIRROR IBN2 FOLDP VSS sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNCN PG IBN2 FOLDN VSS sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -1,5 +1,5 @@
 .subckt bruma_ldo VIN VSS VREF VOUT BIAS_EN SS_EN SS_DONE
-XCORE VIN VSS BIAS_EN FB VREF_SS PG VOUT IBL bruma_core
+XCORE VIN VSS BIAS_EN SS_EN SS_EN FB VREF_SS PG VOUT IBL bruma_core
 XPASS VIN VSS PG VOUT FB IBL bruma_pass
 XPWR VIN VSS PG VOUT VREF VREF_SS SS_EN SS_DONE bruma_pwr
 .ends

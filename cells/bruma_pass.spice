@@ -18,7 +18,8 @@ XRL2 DL VSS VSS sky130_fd_pr__res_high_po_0p69 l=73
 XCF FB VOUT sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 
 * BLEED
-* 2 uA into IBL, 20 uA out
+* 2 uA into IBL, 18 uA out. The release boost in the core draws the last 2 uA of the
+* 20 uA bleed from VOUT through its own tail on IBL.
 XMB0 IBL IBL VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB1 VOUT IBL VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB2 VOUT IBL VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,7 +30,6 @@ XMB6 VOUT IBL VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 XMB7 VOUT IBL VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB8 VOUT IBL VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB9 VOUT IBL VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB10 VOUT IBL VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOAD ESTIMATES
 CWOUT VOUT VSS 50f

@@ -1,4 +1,5 @@
-"""BRUMA core layout: bias, error amplifier and compensation, written to the GDS named on the command line."""
+"""BRUMA core layout: bias, error amplifier, supply-ripple injector, release boost and compensation,
+written to the GDS named on the command line."""
 
 import sys
 from pathlib import Path
@@ -11,8 +12,10 @@ from devices import Drawing, ResistorChain, Stack, mim  # noqa: E402
 from plan import Plan, Section  # noqa: E402
 
 BIAS_X = 0.0
-EA_X = 46.0
+EA_X = 47.0
 CC_SIDE = 59.0      # um, as XCC of bruma_comp
+CS_SIDE = 67.0      # um, as XCS of bruma_src
+WELL_GAP = 2.0      # between two wells of different nets: the rings' nwell reaches past them (nwell.2a)
 
 
 # BIAS
@@ -50,7 +53,7 @@ def bias_switches():
     park = ("disable", 0.5, False)
     nmos = [
         Stack("n", 0.42, ["ngate", "VSS", "sink_gate"], [park, park]),
-        Stack("n", 0.42, ["IBN1", "VSS", "IBN2"], [park, park]),
+        Stack("n", 0.42, ["IBN1", "VSS", "IBN2"], [park, ("hold", 0.5, False)]),
         Stack("n", 0.42, ["IBL", "VSS", "disable"], [park, ("BIAS_EN", 0.5, False)]),
         Stack("n", 4, ["start", "VSS"], [("ngate", 1, False)]),
         Stack("n", 0.42, ["pgate", None, "VSS"], [("start", 8, False), ("BIAS_EN", 0.5, False)]),
@@ -64,15 +67,25 @@ def bias_switches():
     return nmos, pmos
 
 
+def hold_inverter():
+    """SS_EN inverted: its output parks IBN2, so the cascodes wait for soft start."""
+    gate = ("SS_EN", 0.5, False)
+    return Stack("n", 0.42, ["hold", "VSS"], [gate]), Stack("p", 0.84, ["hold", "VIN"], [gate])
+
+
 # ERROR AMPLIFIER
 
 def sinks():
-    """Folded sinks interleaved pair by pair, the IBN1 diode at one end."""
+    """Folded sinks interleaved pair by pair, the IBN1 diode at one end.
+
+    The last three gates of each row are bruma_src's sense bias units, three on
+    each folding node, among the amplifier's own so that they share its gradients.
+    """
     gate = ("IBN1", 4, False)
     first = Stack("n", 6, ["IBN1", "VSS", "FOLDP", "VSS", "FOLDN", "VSS", "FOLDP", "VSS", "FOLDN", "VSS",
-                           "FOLDP", "VSS"], [gate] * 11)
+                           "FOLDP", "VSS", "FOLDN", "VSS", "FOLDP"], [gate] * 14)
     second = Stack("n", 6, ["VSS", "FOLDN", "VSS", "FOLDP", "VSS", "FOLDN", "VSS", "FOLDP", "VSS", "FOLDN",
-                            "VSS"], [gate] * 10)
+                            "VSS", "FOLDP", "VSS", "FOLDN"], [gate] * 13)
     return first, second
 
 
@@ -96,10 +109,37 @@ def amplifier_pmos():
 
 def amplifier_cascodes():
     return [
+        Stack("n", 10, ["VSS"] * 5, [("IBN2", 8, False)] * 4),  # IBN2 bypass, about 2.7 pF
         Stack("n", 1, ["IBN2", "VSS"], [("IBN2", 8, False)]),
         Stack("n", 10, ["MIRROR", "FOLDP"], [("IBN2", 0.5, False)]),
         Stack("n", 10, ["PG", "FOLDN"], [("IBN2", 0.5, False)]),
     ]
+
+
+# SUPPLY-RIPPLE INJECTOR
+
+def injector_switches():
+    """The enable switch from the sense node to FOLDN, two fingers, and the PMOS park."""
+    enable = ("SRC_EN", 0.5, False)
+    return Stack("n", 5, ["SENSE", "FOLDN", "SENSE"], [enable, enable]), Stack("p", 0.84, ["SENSE", "VIN"], [enable])
+
+
+# RELEASE BOOST
+
+def boost_nmos():
+    """Tail, the offset pair (W 4 on FB, 5 on REF) and the device that pulls MIRROR down."""
+    return [
+        Stack("n", 1, ["BTAIL", "VSS"], [("IBL", 2, False)]),
+        Stack("n", 4, ["BDIODE", "BTAIL"], [("INP", 1, False)]),
+        Stack("n", 5, ["TRIP", "BTAIL"], [("INN", 1, False)]),
+        Stack("n", 2, ["MIRROR", "VSS"], [("TRIP", 0.5, False)]),
+    ]
+
+
+def boost_loads():
+    """The lvt load mirror, sourced from OUT in its own well."""
+    gate = ("BDIODE", 1, True)
+    return Stack("p", 2, ["BDIODE", "OUT", "TRIP"], [gate, gate])
 
 
 # ASSEMBLY
@@ -116,17 +156,23 @@ def draw(path):
     first_mirror, second_mirror, third_mirror = bias_pmos()
     tail, mirror, positive, negative, diode_p = amplifier_pmos()
 
+    hold_n, hold_p = hold_inverter()
+    switch, park = injector_switches()
+    tail_section = Section("p", "VIN", [tail, park])
+
     plan.row([(BIAS_X, Section("n", "VSS", [diode, pair, pair] + nmos_switches[:3])),
               (EA_X, Section("n", "VSS", [first_sink]))])
     plan.row([(BIAS_X, Section("n", "VSS", [pair, pair, pair])),
               (EA_X, Section("n", "VSS", [second_sink]))])
     plan.row([(BIAS_X, Section("n", "VSS", beta_multiplier() + nmos_switches[3:4])),
-              (EA_X, Section("n", "VSS", nmos_switches[4:] + amplifier_cascodes()))])
+              (EA_X, Section("n", "VSS", nmos_switches[4:] + amplifier_cascodes() + [hold_n, switch]
+                             + boost_nmos()))])
     plan.row([(BIAS_X, Section("n", None, [ResistorChain(0.35, 36, 5, ["rs", "VSS"])])),
               (EA_X, Section("p", "TAIL", input_pair()))])
     plan.row([(BIAS_X, Section("p", "VIN", [first_mirror, second_mirror])),
-              (EA_X, Section("p", "VIN", [tail]))])
-    plan.row([(BIAS_X, Section("p", "VIN", [third_mirror] + pmos_switches)),
+              (EA_X, tail_section),
+              (EA_X + tail_section.width + WELL_GAP, Section("p", "OUT", [boost_loads()]))])
+    plan.row([(BIAS_X, Section("p", "VIN", [third_mirror] + pmos_switches + [hold_p])),
               (EA_X, Section("p", "VIN", [mirror, positive, negative, diode_p]))])
 
     # SPINES
@@ -134,8 +180,8 @@ def draw(path):
     # spines right of the amplifier, so that no track crosses both columns
     # without need. The pgate and ngate loop of the beta multiplier is slowed
     # by every femtofarad on it.
-    ports = ["VIN", "VSS", "BIAS_EN", "INP", "INN", "IBL"]
-    last = ["start", "PG"]  # next to the capacitors
+    ports = ["VIN", "VSS", "BIAS_EN", "SS_EN", "SRC_EN", "INP", "INN", "IBL", "OUT"]
+    last = ["start", "PG", "SENSE"]  # next to the capacitors
     shared = sorted(net for net, tracks in plan.tracks.items() if len(tracks) > 1 and net not in ports + last)
     left = [net for net in shared if max(high for _, _, _, high in plan.tracks[net]) < EA_X]
     right = [net for net in shared if net not in left]
@@ -144,15 +190,19 @@ def draw(path):
     extend = {net: [top] for net in ports + ["PG"]}
     extend["start"] = [bottom - 1.0]
     extend["VIN"] = [top, bottom]
+    cs_y = bottom - 4.0
+    sense_y = cs_y + CS_SIDE / 2
+    extend["SENSE"] = [sense_y]
     where = plan.spines([(left, BIAS_X - 2.0, -1.0),
                          (right + ports + last, plan.right + 2.0, 1.0)], extend)
     for net in ports:
-        d.label("met4", net, where[net] - 0.2, top - 0.2, where[net] + 0.2, top + 0.2)
+        if net != "OUT":
+            d.label("met4", net, where[net] - 0.2, top - 0.2, where[net] + 0.2, top + 0.2)
 
     # COMPENSATION
     # Cc's bottom plate is PG, reached by a met3 band above every channel so
     # that no other met3 comes within 1.2 um of the plate (capm.2b)
-    cc_x = where["PG"] + 3.0
+    cc_x = where["SENSE"] + 3.0
     cc_y = top - CC_SIDE - 0.2
     mim(d, cc_x, cc_y, CC_SIDE, CC_SIDE, pitch=2.0)
     d.hwire("met3", where["PG"] - 0.25, cc_x, top, 0.5)
@@ -168,6 +218,13 @@ def draw(path):
     d.centred("met4", out_x, out_y, 0.6, 0.6)
     d.label("met4", "OUT", out_x - 0.2, out_y - 0.2, out_x + 0.2, out_y + 0.2)
 
+    # OUT reaches the release boost's well by its spine: a met4 band above Rz, clear of
+    # MID's met4 and of every spine, which ends at or below top
+    out_band = out_y + 1.5
+    d.vwire("met4", out_x, out_y, out_band + 0.3, 0.6)
+    d.hwire("met4", where["OUT"] - 0.2, out_x + 0.3, out_band, 0.6)
+    d.vwire("met4", where["OUT"], top, out_band + 0.3, 0.4)
+
     # START-UP CAPACITOR
     # Below the spines, right of the start spine: bottom plate VIN by a met3
     # band, top plate start by a short met4 band under it
@@ -178,6 +235,14 @@ def draw(path):
     d.vwire("met3", cs_x + 1.5, cs_y + 3.0, bottom, 0.5)
     d.hwire("met4", where["start"] - 0.2, cs_x + 1.8, bottom - 1.0, 0.6)
     d.vwire("met4", cs_x + 1.5, cs_y + 1.5, bottom - 1.0, 0.6)
+
+    # SENSE CAPACITOR
+    # Under Cc, right of the start-up capacitor: bottom plate VIN by the start-up
+    # capacitor's met3 band, top plate SENSE by a met4 band from the rightmost spine
+    cs_x = where["start"] + 7.0
+    mim(d, cs_x, cs_y, CS_SIDE, CS_SIDE, pitch=2.0)
+    d.hwire("met3", where["start"] + 2.5, cs_x + 0.5, bottom, 0.5)
+    d.hwire("met4", where["SENSE"] - 0.2, cs_x + 1.0, sense_y, 0.6)
 
     layout.write(path)
 

@@ -16,7 +16,7 @@ from meas.bruma_meas import (MeasureError, corner_frequency, gain_at, gain_margi
 
 def loop(folder):
     freq, (v_return, v_forward) = read_wrdata(folder / "tian_voltage.dat", 2, True)
-    freq_n, (v_fold, v_mirror) = read_wrdata(folder / "amplifier_nodes.dat", 2, True)
+    freq_n, (v_sense, v_fold, v_mirror) = read_wrdata(folder / "amplifier_nodes.dat", 3, True)
     freq_i, (i_forward,) = read_wrdata(folder / "tian_current.dat", 1, True)
     freq_b, (beta,) = read_wrdata(folder / "divider.dat", 1, True)
     if not all(np.array_equal(other, freq) for other in (freq_n, freq_i, freq_b)):
@@ -27,9 +27,10 @@ def loop(folder):
     margin = gain_margin_db(freq, gain)
     if margin is not None:
         figures["gm_db"] = margin
-    # folding node: input pair current into 1/gm of its cascode; mirror node:
-    # cascode current into the diode-connected mirror
-    figures["p_fold_mhz"] = corner_frequency(freq, v_fold / v_forward, 1e4) / 1e6
+    # FOLDN: input pair current into 1/gm of its cascode against the sense capacitor,
+    # which is the injector's sense pole; mirror node: FOLDP's cascode current into the
+    # diode-connected mirror
+    figures["p_sense_mhz"] = corner_frequency(freq, v_sense / v_forward, 1e4) / 1e6
     figures["p_mirror_mhz"] = corner_frequency(freq, v_mirror / v_fold, 1e4) / 1e6
 
     # divider gain and phase at the UGB and a decade above it
