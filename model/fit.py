@@ -22,7 +22,10 @@ F_LOW = 1e3
 F_CAP = 1e6
 F_EXCESS = 2e6
 
-# Band on which the injector's sense pole is read
+# Bands on which the injector's capacitance and its sense pole are read. The
+# capacitance comes from the low band, where the supply rejection row reads
+# the model: there the cancellation is a small difference of large currents.
+INJECTOR_LOW = (1e4, 1e5)
 INJECTOR_BAND = (1e5, 2e7)
 
 # Gate-source sweep of the pass device and the source-drain voltages of its curves
@@ -413,20 +416,24 @@ def fit_injector(freq, held, running):
     """c_inj and f_inj from the VIN-to-PG current with the injector held off and running.
 
     Their difference is s c_inj / (1 + j f / f_inj), so jw over it is 1 / c_inj
-    plus j f / (f_inj c_inj): a constant real part and an imaginary part
-    proportional to f, each fitted by least squares on the band.
+    plus j f / (f_inj c_inj). The real part is averaged on the low band, where
+    the supply's own bias paths have not yet bent the injection; the imaginary
+    part is fitted proportional to f on the upper band by least squares.
     """
     freq = np.asarray(freq, dtype=float)
-    band = (freq >= INJECTOR_BAND[0]) & (freq <= INJECTOR_BAND[1])
-    if np.count_nonzero(band) < 4:
-        raise MeasureError(f"the sweep has too few points from {INJECTOR_BAND[0]:g} to {INJECTOR_BAND[1]:g} Hz")
-    injected = np.asarray(running, dtype=complex)[band] - np.asarray(held, dtype=complex)[band]
-    if np.any(injected == 0):
+    bands = []
+    for low, high in (INJECTOR_LOW, INJECTOR_BAND):
+        band = (freq >= low) & (freq <= high)
+        if np.count_nonzero(band) < 4:
+            raise MeasureError(f"the sweep has too few points from {low:g} to {high:g} Hz")
+        bands.append(band)
+    injected = np.asarray(running, dtype=complex) - np.asarray(held, dtype=complex)
+    if np.any(injected[bands[0] | bands[1]] == 0):
         raise MeasureError("the injector moves no current into PG")
-    f = freq[band]
-    inverse = 2j * np.pi * f / injected
-    real = float(np.mean(inverse.real))
-    slope = float(np.sum(f * inverse.imag) / np.sum(f * f))
+    inverse = 2j * np.pi * freq / np.where(injected == 0, 1, injected)
+    real = float(np.mean(inverse[bands[0]].real))
+    f = freq[bands[1]]
+    slope = float(np.sum(f * inverse[bands[1]].imag) / np.sum(f * f))
     if real <= 0:
         raise MeasureError("the injector lowers PG when VIN rises: wrong sign")
     if slope <= 0:
