@@ -5,6 +5,9 @@ XMINVP disable BIAS_EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.24
 XMINVN disable BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * HOLD INVERTER
+* Until SS_EN, hold parks IBN2, so the amplifier's cascodes stay off and the weak
+* pull-up owns PG while the bias starts. Started together, the NMOS sinks and
+* cascodes came up before the PMOS tail and mirror and pulled PG down.
 XMHOLDP hold SS_EN VIN VIN sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMHOLDN hold SS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

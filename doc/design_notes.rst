@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Each note is a failure met while the first cut was designed, with its cause and the fix. Figures
-come from block benches on the schematic, at the corner named.
+Each note is a failure met while the first cut or the second revision was designed, with its
+cause and the fix. Figures of the first cut come from block benches on the schematic, at the
+corner named. Figures of the second revision name their source (schematic or extracted core)
+and come from `signoff sim` runs of one bench at the corner named, on the commits of this
+revision.
 
 Bias
 ----
@@ -140,3 +143,100 @@ Model, sequencer bench and records
 - **Float residues in the line record.** Averaging the output before each step printed rises of
   2e-13 mV where the output never moved that way. The record now reads the value at the start of
   the edge.
+
+Second revision
+---------------
+
+The second revision added bruma_src (supply-ripple cancellation), bruma_boost (load release)
+and the hold on IBN2 (clean wake), and drew them into the core.
+
+**Wake glitch.** In the first revision the output rose between EN and SS_EN. A wake run at tt,
+5 mA, 0 pF on the schematic with the bias nodes saved showed the cause. About 0.15 us after
+BIAS_EN the IBN2 diode overshot to 1.55 V and IBN1 reached 0.43 V, while the PMOS tail and
+cascode biases (IBP1, IBP2) stayed at VIN until 0.25 us. For that time the FOLDN cascode drew
+its sink current from PG and the PMOS mirror gave nothing back, against 5.7 uA of pull-up. PG
+fell from 1.80 to 1.58 V on the first wake. On the wake 2 us after power-down PG had only
+climbed back to 0.98 V, fell to 0.92 V, and the output jumped from 0.04 to 0.20 V (glitch
+109 mV on the schematic; 0.2 to 1.09 V on the extracted core). The fix parks IBN2 until SS_EN
+through an inverter in bruma_bias, so neither cascode conducts and the pull-up owns PG while
+the bias starts. Glitch 0.7 mV on the schematic at tt, and 0.2 to 6.9 mV on the extracted core
+at tt and ss_cold.
+
+**Load release.** With the load falling from 5 to 0.1 mA in 1 us and 0 pF, the output peaked at
+1.511 V at ss_hot and 1.49 V at tt (schematic) at the very end of the falling edge. A trace at
+ss_hot showed PG rising from 0.69 to 1.00 V, most of it in the last 0.1 us, because the pass
+device's gm falls with its current and Vsg must move fastest at the lowest current. The
+amplifier drives Cc only as fast as gm1 times its input error, so FB sat 33 mV above
+VREF_SS there. A slew boost (bruma_boost) senses FB against VREF_SS with an offset pair and
+pulls the PMOS mirror's gate down once the output is about 28 mV high, so the mirror drives PG
+up. Its loads sit on OUT and its tail is one bleed unit moved out of bruma_pass, so it costs no
+DC current and never acts with the output low, in dropout or in a brownout. Attempts, release
+peak at ss_hot on the schematic:
+
+- Boost device W = 0.42 um, L = 2 um, lvt pair of L = 2 um (W 2 against 3): 1.487 V, because
+  the boost device moved the mirror's gate by only 17 mV.
+- Boost device W = 2 um, L = 0.5 um: 1.458 V. W = 4 um gave no lower peak.
+- Pair L = 1 um, W 4 against 5: 1.428 V, but with lvt devices TRIP rested at 0.44 V at ff_hot,
+  the boost device drew 0.13 uA, and its gain in the loop cut the phase margin at ff_hot,
+  0.1 mA, 100 pF from 52.9 to 44.1 degrees.
+- Standard-Vt pair: TRIP rests at 0.34 V, 19 nA, 50.5 degrees, 1.428 V.
+- A second stage (PMOS from OUT and a bleed sink) to rest the boost device at 0 V: the trip
+  came late, 1.464 to 1.478 V.
+- Pair W 4 against 5.5 (kept): 1.439 V on the schematic and 1.452 V on the extracted core, with
+  the boost device off at rest at ff_hot (52.4 degrees extracted). With W 5 the rest current
+  also bent the model fit at PG, whose Y run moves OUT with PG, and model_psrr read 10.4 dB at
+  ff_hot.
+
+**Supply-ripple cancellation.** Cs from VIN feeds FOLDN through an enable switch. The NMOS
+cascode passes its current on as less current drawn from PG, which raises PG with VIN, the
+needed sign, with no mirror of its own: the cascode is the sense device, so the injector adds
+no noise source and no DC into PG. 1/gm of the cascode against Cs is the sense pole. PSRR at
+1 MHz, 5 mA, 0 pF:
+
+- Cs = Cc (59 um square), cascode at 10 uA: 19.7 dB at tt, 17.2 dB at ss_cold, 16.0 dB at
+  ss_hot, 20.8 dB at ff_hot, 17.2 dB at mean minus 3 sigma of 30 mismatch samples at tt
+  (schematic). A sweep of the side from 50 to 72 um peaked near 66 um at 17.4 to 23.3 dB.
+- Three more IBN1 units under each folding node, so the cascodes carry 16 uA and the sense pole
+  lies at 5.0 MHz at tt (loop bench, p_sense_mhz). Cs of 64 um: 25.6, 23.1, 21.4 and 27.6 dB,
+  22.0 dB at 3 sigma (schematic). On the first extraction of that core it fell to 17.4, 16.0,
+  14.2 and 18.7 dB.
+- The extraction's loss was bisected by taking capacitors out of the extracted netlist: with no
+  parasitic capacitance 26.6 dB at tt, with the coupling capacitors of the bias PMOS gate
+  (pgate) and of IBN1, IBN2 and IBP out about 26 dB, and with any one other net's out no
+  change. Supply ripple reaches IBN2 through the bias mirror, and the cascode gates turn it
+  into PG current on the FOLDN side alone, because Cs holds FOLDN to VIN. A 2.7 pF MOS bypass
+  on IBN2 (four gates of W = 10 um, L = 8 um) gave 35.5 dB at tt and 28.7 dB at ss_hot on the
+  schematic.
+- With the bypass, a sweep of the side on the extracted core (58 to 73 um) peaks at 67 um:
+  36.1 dB at tt, 31.8 dB at ss_cold, 33.0 dB at ss_hot, 45.7 dB at ff_hot, and 27.2 dB at mean
+  minus 3 sigma at tt. PSRR at 10 kHz is 61 to 66 dB, and the lowest PSRR to 100 MHz stays
+  positive (1.8 dB at ss_hot).
+- Noise at ss_hot on the schematic: 42.2 uVrms before, 47.2 uVrms with the injector, and
+  47.1 uVrms with SRC_EN low. Cs itself adds nothing; the six sense bias units add about
+  5 uVrms.
+- The extra FOLDN pole sits in half of the amplifier's signal path and costs about 6 degrees
+  of phase margin at 0.1 mA and 100 pF (ff_hot 60.0 to 54.0 degrees, schematic).
+
+**Model of the injector.** The first fit took c_inj and f_inj by least squares from 0.1 to
+20 MHz. The injected current bends below 1 MHz with the IBN2 path (c_inj of 9.93 pF at 10 kHz
+against 9.63 pF from the band at ss_hot), and the model's PSRR at 10 kHz, which the model row
+compares, read 5.5 dB high there. c_inj now comes from 10 to 100 kHz and the sense pole from the
+band above. The model's PSRR at 1 MHz stays 9 to 19 dB below the transistors' (model bench),
+because one pole does not hold the bias path.
+
+**Layout of the second revision.**
+
+- The boost's load well (OUT) beside the amplifier's tail well (VIN) broke nwell.2a, because
+  each ring's nwell reaches past the ring. Two wells of different nets now stand 2 um apart.
+- The start-up capacitor's drawing reused the sense capacitor's variable names and put Cs at the
+  bottom edge, where its SENSE band met the start-up band when Cs was drawn at a tenth of its
+  side. Cs now hangs 2 um under Cc with its own riser to the VIN band.
+- A power-down lifted the output to 1.45 V at tt, 0 pF on the extracted core (1.41 V on the
+  schematic). SRC_EN's spine ran beside INP (5.8 fF) and SS_EN's track beside PG's in the top
+  channel (6.9 fF), and a 1.8 V edge on either pulled PG down for a few nanoseconds, while Rz
+  parts PG from Cc. The enables now take spines beside IBL and VIN, away from INP, and the hold
+  inverter's PMOS moved to a row whose channel has no PG track.
+- The amplifier's tail fault (half its units) no longer fails psrr_10k: the cancellation holds
+  PSRR at 10 kHz at 55 to 56 dB with half the tail. It now fails the noise row (82 uVrms at
+  ss_hot).
+

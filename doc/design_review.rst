@@ -4,7 +4,8 @@ Plan review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases by hand and ran no simulation. A second reading of the plan added cases C1 to
 C3. The plan for the drawn core, the model and the logic had its own review, whose findings
-are D1 to D5. The table keeps each finding in our own terms, with the run or test that covers
+are D1 to D5, and the plan of the second revision another, whose findings are E1 to E5. The
+table keeps each finding in our own terms, with the run or test that covers
 it now.
 
 .. list-table::
@@ -150,3 +151,44 @@ it now.
      - minor
      - None needed. Phase margin and PSRR at 10 kHz stay above their rows.
      - pm and psrr_10k rows, and the loop bench's node-pole printout.
+   * - E1
+     - The injector's output transconductance is fixed near 1.3 times gm1 by its sense pole,
+       so its noise cannot fit a 5 uVrms budget.
+     - serious
+     - A noise budget of 15 to 25 uVrms for the injector with the total under 50 uVrms, and
+       .noise with and without Cs before any PSRR tuning.
+     - noise row at every corner. The injector has no sense device of its own: Cs feeds
+       FOLDN and the amplifier's cascode is its sense device, so Cs adds no noise (47.08
+       against 47.23 uVrms at ss_hot on the schematic, SRC_EN low and high). The six sense
+       bias units add about 5 uVrms there (42.2 to 47.2 uVrms). doc/design_notes.rst.
+   * - E2
+     - With the injector inside the core, c_pg_vin holds the injection, c_pg_vss comes out
+       negative and the model counts the injection twice.
+     - serious
+     - The core's VIN-to-PG admittance is fitted with the injector held off (SRC_EN low) and
+       the injector on its own, and a negative c_pg_vss fails the fit.
+     - model_psrr row at every corner; tests/test_model_meas.py fits a core with an injector
+       and fails a fit that reads the injection into c_pg_vss.
+   * - E3
+     - The quiescent budget did not close with the injector, the comparator and a bleed-based
+       release fix, and the iq bench read the VIN source alone.
+     - serious
+     - At most 15 uA for the injector, 110 uA at tt from VIN, EN and VREF together, and a
+       release fix with no DC current.
+     - iq and power_down rows, whose benches sum the three sources. The injector takes 12 uA
+       and the release boost draws its 2 uA tail from one bleed unit moved out of bruma_pass.
+   * - E4
+     - READY could not fall while the clock is gated, because its VGOOD synchroniser would be
+       clocked by the gated clock.
+     - serious
+     - VGOOD low clears READY asynchronously, only its release is synchronised, and the gate
+       opens whenever READY is low.
+     - Not built yet. It belongs to the VIN-good comparator and its brownout rows, which come
+       after this revision (pending row por_slow_ramp).
+   * - E5
+     - The whole-macro ramp, brownout and line benches would overrun CI.
+     - minor
+     - One deck that wakes once per corner for brownout and line, the clock gated while the
+       sequencer is held, and each deck's run time entered before it lands.
+     - Not built yet, with the VIN-good comparator. benches/run_times.rst keeps each
+       bench's time.

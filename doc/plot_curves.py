@@ -133,10 +133,12 @@ def plot_psrr(run, out):
     figure, axis = plt.subplots(figsize=SIZE)
     at_10k = {}
     for corner in CORNERS:
-        freq, (ratio,) = supply_gain(run.point("psrr", corner, iload="5m"), "supply_gain.dat")
-        at_10k[corner] = psrr_db(freq, ratio, 1e4)
-        axis.plot(freq, -20 * np.log10(np.abs(ratio)), color=COLOURS[corner], lw=1.3,
-                  label=f"{corner}: {at_10k[corner]:.1f} dB at 10 kHz")
+        for cload, label, style in [("0", "0 pF", "-"), ("100p", "100 pF", ":")]:
+            freq, (ratio,) = supply_gain(run.point("psrr", corner, cload=cload, iload="5m"), "supply_gain.dat")
+            if cload == "0":
+                at_10k[corner] = psrr_db(freq, ratio, 1e4)
+            axis.plot(freq, -20 * np.log10(np.abs(ratio)), style, color=COLOURS[corner], lw=1.3,
+                      label=f"{corner}, {label}: {psrr_db(freq, ratio, 1e6):.1f} dB at 1 MHz")
 
     # the model bench runs at the corners alone, with no point parameters
     model = run.folder / "spec" / "model"
@@ -149,12 +151,13 @@ def plot_psrr(run, out):
     else:
         print(f"{_shown(model)}: no model run, so the PSRR plot has no model curve")
 
+    axis.axhline(0, color="black", lw=0.8)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
-    axis.set_ylim(0, 80)
-    _log_frequency_axis(axis, 100, 1e8)
-    axis.legend(fontsize=8, loc="upper right")
-    _title(figure, "Supply rejection, 5 mA", run)
+    axis.set_ylim(-10, 120)
+    _log_frequency_axis(axis, 10, 1e8)
+    axis.legend(fontsize=7, loc="upper right", ncol=2)
+    _title(figure, "Supply rejection, 5 mA, 0 and 100 pF", run)
     figure.tight_layout()
     _save(figure, out / "bruma_psrr.png", run)
 

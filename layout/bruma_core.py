@@ -127,11 +127,11 @@ def injector_switches():
 # RELEASE BOOST
 
 def boost_nmos():
-    """Tail, the offset pair (W 4 on FB, 5 on REF) and the device that pulls MIRROR down."""
+    """Tail, the offset pair (W 4 on FB, 5.5 on REF) and the device that pulls MIRROR down."""
     return [
         Stack("n", 1, ["BTAIL", "VSS"], [("IBL", 2, False)]),
         Stack("n", 4, ["BDIODE", "BTAIL"], [("INP", 1, False)]),
-        Stack("n", 5, ["TRIP", "BTAIL"], [("INN", 1, False)]),
+        Stack("n", 5.5, ["TRIP", "BTAIL"], [("INN", 1, False)]),
         Stack("n", 2, ["MIRROR", "VSS"], [("TRIP", 0.5, False)]),
     ]
 
@@ -169,10 +169,10 @@ def draw(path):
                              + boost_nmos()))])
     plan.row([(BIAS_X, Section("n", None, [ResistorChain(0.35, 36, 5, ["rs", "VSS"])])),
               (EA_X, Section("p", "TAIL", input_pair()))])
-    plan.row([(BIAS_X, Section("p", "VIN", [first_mirror, second_mirror])),
+    plan.row([(BIAS_X, Section("p", "VIN", [first_mirror, second_mirror, hold_p])),
               (EA_X, tail_section),
               (EA_X + tail_section.width + WELL_GAP, Section("p", "OUT", [boost_loads()]))])
-    plan.row([(BIAS_X, Section("p", "VIN", [third_mirror] + pmos_switches + [hold_p])),
+    plan.row([(BIAS_X, Section("p", "VIN", [third_mirror] + pmos_switches)),
               (EA_X, Section("p", "VIN", [mirror, positive, negative, diode_p]))])
 
     # SPINES
@@ -180,7 +180,7 @@ def draw(path):
     # spines right of the amplifier, so that no track crosses both columns
     # without need. The pgate and ngate loop of the beta multiplier is slowed
     # by every femtofarad on it.
-    ports = ["VIN", "VSS", "BIAS_EN", "SS_EN", "SRC_EN", "INP", "INN", "IBL", "OUT"]
+    ports = ["BIAS_EN", "SS_EN", "SRC_EN", "IBL", "VIN", "INP", "INN", "VSS", "OUT"]
     last = ["start", "PG", "SENSE"]  # next to the capacitors
     shared = sorted(net for net, tracks in plan.tracks.items() if len(tracks) > 1 and net not in ports + last)
     left = [net for net in shared if max(high for _, _, _, high in plan.tracks[net]) < EA_X]
@@ -190,8 +190,8 @@ def draw(path):
     extend = {net: [top] for net in ports + ["PG"]}
     extend["start"] = [bottom - 1.0]
     extend["VIN"] = [top, bottom]
-    cs_y = bottom - 4.0
-    sense_y = cs_y + CS_SIDE / 2
+    sense_bottom = top - CC_SIDE - 0.2 - 2.0 - CS_SIDE
+    sense_y = sense_bottom + CS_SIDE / 2
     extend["SENSE"] = [sense_y]
     where = plan.spines([(left, BIAS_X - 2.0, -1.0),
                          (right + ports + last, plan.right + 2.0, 1.0)], extend)
@@ -237,12 +237,14 @@ def draw(path):
     d.vwire("met4", cs_x + 1.5, cs_y + 1.5, bottom - 1.0, 0.6)
 
     # SENSE CAPACITOR
-    # Under Cc, right of the start-up capacitor: bottom plate VIN by the start-up
-    # capacitor's met3 band, top plate SENSE by a met4 band from the rightmost spine
-    cs_x = where["start"] + 7.0
-    mim(d, cs_x, cs_y, CS_SIDE, CS_SIDE, pitch=2.0)
-    d.hwire("met3", where["start"] + 2.5, cs_x + 0.5, bottom, 0.5)
-    d.hwire("met4", where["SENSE"] - 0.2, cs_x + 1.0, sense_y, 0.6)
+    # 2 um under Cc, right of the start-up capacitor: bottom plate VIN by the start-up
+    # capacitor's met3 band and a riser, top plate SENSE by a met4 band from the
+    # rightmost spine
+    sense_x = where["start"] + 7.0
+    mim(d, sense_x, sense_bottom, CS_SIDE, CS_SIDE, pitch=2.0)
+    d.hwire("met3", where["start"] + 2.5, sense_x + 1.75, bottom, 0.5)
+    d.vwire("met3", sense_x + 1.5, bottom, sense_bottom + 1.0, 0.5)
+    d.hwire("met4", where["SENSE"] - 0.2, sense_x + 1.0, sense_y, 0.6)
 
     layout.write(path)
 

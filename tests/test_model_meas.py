@@ -134,6 +134,16 @@ def test_injector_reads_back(c_inj, f_inj):
     assert fitted_f == pytest.approx(f_inj, rel=0.01)
 
 
+def test_injector_capacitance_is_read_below_the_bias_path():
+    # a second path that only carries current above 1 MHz, as the supply ripple on IBN2
+    # does through the cascode gates, leaves the capacitance read at 10 to 100 kHz
+    held, running, _ = core_at_pg(7.3e-12, 6e6)
+    w = 2 * np.pi * FREQ
+    bent = running - 1j * w * 0.4e-12 * (1j * FREQ / 1e6) / (1 + 1j * FREQ / 1e6)
+    fitted_c, _ = fit_injector(FREQ, held, bent)
+    assert fitted_c == pytest.approx(7.3e-12, rel=0.01)
+
+
 def test_injector_of_the_wrong_sign_fails():
     held, running, _ = core_at_pg(7.3e-12, 6e6)
     with pytest.raises(MeasureError, match="wrong sign"):

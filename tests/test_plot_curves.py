@@ -67,7 +67,9 @@ def make_run(run, psrr_10k=None):
     for corner in CORNERS:
         # one pole at 1 kHz, so the PSRR at 10 kHz is the given figure
         ratio = 10 ** (-psrr_10k[corner] / 20) * np.sqrt(101) / (1 + 1j * FREQ / 1e3)
-        write_wrdata(point(run, "psrr", f"{corner}_iload_5m") / "supply_gain.dat", FREQ, [ratio], True)
+        for cload in ["0", "100p"]:
+            write_wrdata(point(run, "psrr", f"{corner}_cload_{cload}_iload_5m") / "supply_gain.dat", FREQ, [ratio],
+                         True)
         noise_freq = np.logspace(1, 5, 81)
         density = 1e-7 * np.sqrt(1 + 1e3 / noise_freq)
         write_wrdata(point(run, "noise", f"{corner}_iload_5m") / "output_noise.dat", noise_freq, [density], False)
@@ -136,7 +138,7 @@ def test_model_is_drawn_at_the_worst_corner(tmp_path, worst, passes):
     run = make_run(tmp_path / "run", figures)
     # model curves only at tt and ss_cold, so a run whose worst corner is ss_hot lacks one
     for corner in ["tt", "ss_cold"]:
-        source = run / "spec" / "psrr" / f"{corner}_iload_5m" / "supply_gain.dat"
+        source = run / "spec" / "psrr" / f"{corner}_cload_0_iload_5m" / "supply_gain.dat"
         for name in ["psrr_model.dat", "psrr_transistors.dat"]:
             (run / "spec" / "model" / corner).mkdir(parents=True, exist_ok=True)
             shutil.copy(source, run / "spec" / "model" / corner / name)
@@ -153,10 +155,10 @@ def test_model_is_drawn_at_the_worst_corner(tmp_path, worst, passes):
 
 def test_missing_file_fails(tmp_path):
     run = make_run(tmp_path / "run")
-    (run / "spec" / "psrr" / "ss_hot_iload_5m" / "supply_gain.dat").unlink()
+    (run / "spec" / "psrr" / "ss_hot_cload_100p_iload_5m" / "supply_gain.dat").unlink()
     result = draw(run, tmp_path / "png")
     assert result.returncode == 1
-    assert "ss_hot_iload_5m/supply_gain.dat: no such file" in result.stderr
+    assert "ss_hot_cload_100p_iload_5m/supply_gain.dat: no such file" in result.stderr
     assert "Traceback" not in result.stderr
 
 
