@@ -4,9 +4,9 @@
 * Its current enters FOLDN, and the NMOS cascode passes it on as less current drawn
 * from PG, which raises PG with VIN. 67 um square, 1.29 times Cc: PG also needs the
 * current of the pass device's gate and of the wiring, and the side was set on the
-* extracted core, where PSRR at 1 MHz peaks between 66 and 68 um. Both are MIM, so the
+* extracted core, where PSRR at 1 MHz peaks near 67 um (sides 58 to 73 um run). Both are MIM, so the
 * ratio holds over the capacitor corners. 1/gm of the cascode against Cs sets the
-* sense pole, 4.7 to 6 MHz.
+* sense pole, 3.8 to 5.9 MHz over the corners (model fit).
 XCS SENSE VIN sky130_fd_pr__cap_mim_m3_1 W=67 L=67
 
 * ENABLE SWITCH

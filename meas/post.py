@@ -27,9 +27,8 @@ def loop(folder):
     margin = gain_margin_db(freq, gain)
     if margin is not None:
         figures["gm_db"] = margin
-    # FOLDN: input pair current into 1/gm of its cascode against the sense capacitor,
-    # which is the injector's sense pole; mirror node: FOLDP's cascode current into the
-    # diode-connected mirror
+    # FOLDN: input pair current into 1/gm of its cascode, with the sense capacitor on it;
+    # mirror node: FOLDP's cascode current into the diode-connected mirror
     figures["p_sense_mhz"] = corner_frequency(freq, v_sense / v_forward, 1e4) / 1e6
     figures["p_mirror_mhz"] = corner_frequency(freq, v_mirror / v_fold, 1e4) / 1e6
 
