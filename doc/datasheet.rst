@@ -12,6 +12,17 @@ gate of a pfet_01v8 pass device. Cc (7 pF cap_mim_m3_1) in series with the nulli
 4.9 times 1/gm of the pass device at its lowest-gm load, keeps the zero in the left half-plane
 at every corner.
 
+Above the crossover Cc holds PG to the quiet output, so supply ripple would appear whole as the
+pass device's Vsg. The supply-ripple injector bruma_src feeds the current of a sense capacitor Cs
+(67 um square, cap_mim_m3_1) from VIN into the folding node FOLDN, and the amplifier's NMOS
+cascode passes it on as less current drawn from PG, so PG follows VIN. 1/gm of the cascode
+against Cs puts the sense pole at 3.8 to 5.9 MHz (f_inj of the model fit), below the 5 MHz
+of the plan at tt, ss_cold and ss_hot. Its six sense bias units take 12 uA. The release
+boost bruma_boost compares FB with VREF_SS through an offset pair whose loads sit on VOUT, and
+once the output is about 28 mV high it pulls the PMOS mirror's gate down, so the mirror drives
+PG toward VIN. Its 2 uA tail is a unit of the bleed. The amplifier's cascodes wait for SS_EN,
+so the gate pull-up owns PG while the bias starts.
+
 Block diagram
 -------------
 
@@ -19,12 +30,14 @@ Block diagram
 
    VREF --> bruma_pwr --VREF_SS--> INN -+
                                         +-- bruma_ea --PG--+--> bruma_pass --+--> VOUT
-   FB (divider in bruma_pass) ----> INP -+                  +--- bruma_comp --+
-   bruma_bias --> bias currents of bruma_ea and of the bleed
+   FB (divider in bruma_pass) ----> INP -+     ^   ^        +--- bruma_comp --+
+   VIN --> bruma_src (Cs) --FOLDN--------------+   |
+   FB, VREF_SS, VOUT --> bruma_boost --mirror gate-+
+   bruma_bias --> bias currents of bruma_ea, bruma_src and the bleed
    VIN --> bruma_por --POR_N--+
    EN, CLK --> AND ----------+--> bruma_seq --> buffers --> BIAS_EN, SS_EN, SS_DONE, READY
 
-bruma_bias, bruma_ea and bruma_comp form the drawn core. bruma_pass, bruma_pwr and bruma_por are
+bruma_bias, bruma_ea, bruma_src, bruma_boost and bruma_comp form the drawn core. bruma_pass, bruma_pwr and bruma_por are
 transistor-level schematics, and bruma_seq is synthesisable SystemVerilog.
 
 Pins
@@ -87,9 +100,12 @@ passives). Mismatch is drawn with 30 fixed seeds at tt.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from the whole ``signoff run signoff/bruma.toml`` in the clean-clone
-``.ci/run`` of 2026-12-25 on commit 08e368b, called the CI run here, which ended SIGNOFF PASS.
-Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot, and its source is one of:
+Every figure below comes from ``signoff sim`` runs of one bench at a time at the four corners on
+commit 79b2477, called the figure runs here, in which the regulator's transistors simulate the
+core as Magic's extraction. ``.ci/run`` runs the same benches whole in ``signoff run``. The
+sequencer's flow figures are unchanged from the clean-clone ``.ci/run`` on commit 08e368b,
+because the sequencer has not changed since. Each figure is the worst over the corners tt,
+ss_cold, ss_hot and ff_hot, and its source is one of:
 
 - extraction: the regulator's transistors with the core as Magic's extraction (wiring
   capacitance included) and bruma_pass, bruma_pwr, bruma_por and the kit cells as schematics;
@@ -108,27 +124,27 @@ Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot, and its sourc
      - Source
    * - Phase margin, 0.1 and 5 mA, 0 to 100 pF
      - at least 45 deg
-     - 60.0 deg
+     - 52.4 deg
      - ff_hot, 0.1 mA, 100 pF
      - extraction
    * - Output noise, 10 Hz to 100 kHz, 5 mA, reference excluded
      - at most 60 uVrms
-     - 42.2 uVrms
+     - 47.3 uVrms
      - ss_hot
      - extraction
-   * - PSRR at 10 kHz, 5 mA
+   * - PSRR at 10 kHz, 5 mA, 0 and 100 pF
      - at least 40 dB
-     - 43.2 dB
+     - 60.9 dB
      - ss_cold
      - extraction
-   * - PSRR at 1 MHz, 5 mA (stretch)
+   * - PSRR at 1 MHz, 5 mA, 0 and 100 pF (stretch)
      - at least 20 dB
-     - 5.5 dB, not met
-     - ss_cold
+     - 30.8 dB
+     - ss_cold, 100 pF
      - extraction
    * - Undershoot, 0.1 to 5 mA step with 1 us edges
      - at most 100 mV
-     - 77.1 mV
+     - 84.9 mV
      - ss_hot, 100 pF
      - extraction
    * - Settling to within 1% after that step
@@ -143,8 +159,8 @@ Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot, and its sourc
      - extraction
    * - Same, mean minus 3 sigma of 30 mismatch samples
      - at least 1.372 V
-     - 1.3867 V
-     - tt
+     - 1.3856 V
+     - ss_cold
      - extraction
    * - Power-down release to READY
      - at most 10 us
@@ -153,32 +169,32 @@ Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot, and its sourc
      - extraction
    * - Output error when READY rises
      - at most 1%
-     - 0.011%
+     - 0.031%
      - ss_hot, 5 mA, 100 pF
      - extraction
    * - Highest output during wake-up and power-down
      - at most 1.47 V
-     - 1.403 V
-     - ss_cold, 5 mA, 0 pF
+     - 1.426 V
+     - ff_hot, 5 mA, 0 pF
      - extraction
    * - Output after a sequenced wake-up, tt
      - 1.386 to 1.414 V
-     - 1.4000 to 1.4003 V
+     - 1.4000 to 1.4004 V
      - tt
      - extraction
    * - Output after a sequenced wake-up
      - 1.372 to 1.428 V
-     - 1.3998 to 1.4005 V
+     - 1.3999 to 1.4007 V
      - every corner
      - extraction
    * - Bias start-up to within 5%
      - at most 1 us
-     - 0.67 us
+     - 0.69 us
      - ss_hot
      - extraction
-   * - Quiescent current, no load, divider and bleed included
+   * - Quiescent current, no load, divider and bleed included, from VIN, EN and VREF
      - at most 120 uA
-     - 79.4 uA
+     - 90.1 uA
      - tt
      - extraction and Liberty
    * - Power-down current (stretch)
@@ -188,7 +204,7 @@ Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot, and its sourc
      - extraction and Liberty
    * - Model against transistors, PSRR at 10 kHz
      - at most 3 dB
-     - 0.036 dB
+     - 1.16 dB
      - ss_hot
      - model and extraction
    * - Sequencer bench around the model, failed checks
@@ -217,17 +233,53 @@ Each is the worst over the corners tt, ss_cold, ss_hot and ff_hot, and its sourc
      -
      - flow
 
-The row core_start (bias start-up of the extracted core alone, at most 1 us) is 0.66 us at
-ss_hot in the ``signoff run signoff/bruma_core.toml`` of the same CI run, which also found the
-core's DRC clean and its LVS matched. The project adds two rows of its own, which wake the
-whole macro through a 10 us VIN ramp with EN tied to VIN: its output is 1.4002 to 1.4005 V at
-every corner (limit 1.372 to 1.428 V) and its error when READY rises is at most 0.0008%
-(limit 1%), both from the extraction in the CI run.
+The row core_start (bias start-up of the extracted core alone, at most 1 us) is 0.69 us at
+ss_hot in a ``signoff sim`` of signoff/bruma_core.toml on the same commit, whose ``signoff run``
+found the core's DRC clean and its LVS matched. The project adds rows of its own, all from the
+extraction in the figure runs:
 
-Beyond the rows, the load step's release (5 to 0.1 mA) lifts the output by up to 110 mV at
-ss_hot with no load capacitance (overshoot_mv of the step bench in the CI run), to 1.51 V, and
-holds it above 1.428 V for 0.43 us. A line step from 1.65 to 1.98 V in 1 us moves the output by at most
-37 mV at ss_cold, with settling to 1% in 1.13 us (model, doc/long_records.rst).
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 18 24
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - Highest output after the load falls from 5 to 0.1 mA in 1 us, 0 and 100 pF
+     - at most 1.47 V
+     - 1.452 V
+     - ss_hot, 0 pF
+   * - Output rise between EN and SS_EN, both wakes
+     - at most 50 mV
+     - 20.7 mV
+     - ff_hot, 0.1 mA, 0 pF
+   * - Lowest PSRR from 10 Hz to 100 MHz, 5 mA, 0 and 100 pF
+     - at least -3 dB
+     - 1.8 dB
+     - ss_hot, 0 pF
+   * - PSRR at 1 MHz, 5 mA, 0 and 100 pF, held once met
+     - at least 20 dB
+     - 30.8 dB
+     - ss_cold, 100 pF
+   * - Same, mean minus 3 sigma of 30 mismatch samples, every corner
+     - at least 20 dB
+     - 23.4 dB
+     - ss_cold, 100 pF
+   * - Output after a 10 us VIN ramp with EN tied to VIN
+     - 1.372 to 1.428 V
+     - 1.4003 to 1.4007 V
+     - every corner
+   * - Output error when READY rises after that ramp
+     - at most 1%
+     - 0.0093%
+     - ss_hot
+
+After the load release the boost's kick pulls the output below its set point for about 0.2 us
+with 100 pF: to 1.349 V at ff_hot and 1.358 V at tt and ss_hot (step bench, extraction). With no
+load capacitance it stays above 1.396 V. A line step from 1.65 to 1.98 V in 1 us moved the
+output by at most 37 mV at ss_cold with the first revision's model (doc/long_records.rst). The
+records have not been run again on the model with the injector.
 
 Wake-up
 -------
@@ -250,20 +302,23 @@ sequencer raises its outputs in turn:
    * - READY
      - 7.73 us (64 clocks later)
 
-These times come from the logic bench of the CI run (RTL against the model at tt). The wake bench
-of the same run gives READY 7.726 us after EN at every corner on the extraction, with the output
-within 0.011% of its settled value.
+These times come from the logic bench of the figure runs (RTL against the model at tt). The wake
+bench of the same runs gives READY 7.726 us after EN at every corner on the extraction, with the
+output within 0.031% of its settled value.
 
 The soft-start charges VREF_SS from VREF with a time constant of at most 0.82 us, so the output
-rises to at most 1.403 V (wake_peak in the CI run). Dropping EN at any point returns every output to its power-down state
+stays at or below 1.401 V through the soft-start. The highest output of the wake bench, 1.426 V,
+comes at power-down with 0 pF, a rise of 25 mV for a few nanoseconds as the enables fall
+(doc/design_notes.rst). Dropping EN at any point returns every output to its power-down state
 at once, and the next rise of EN starts the whole sequence again. The clock is stopped by EN at
 the pin and by a latch-based gate in the sequencer once READY is up.
 
-VOUT is not regulated before READY. In the wake bench of the CI run, 0.2 to 0.4 us after BIAS_EN
-rises and before SS_EN, VOUT pulses up to 0.88 V on a first wake (ff_hot, 0.1 mA, 0 pF) and up to
-1.09 V on the wake that follows a 2 us power-down (ss_hot, 5 mA, 100 pF), for under 0.1 us at tt.
-The pulse stays below the 1.47 V of the wake-up row, and its cause is not traced yet. The load
-must not rely on VOUT until READY is high.
+Between EN and SS_EN the amplifier's cascodes are held off, so only the gate pull-up acts on
+PG and VOUT cannot be driven up while the bias starts. The row wake_glitch bounds VOUT's rise in
+that time, over both wakes of the wake bench, to 50 mV. On the extraction it is at most 20.7 mV
+(ff_hot, 0.1 mA, 0 pF, on the wake 2 us after power-down, where PG is still on its way up to
+VIN and the pass device leaks about 2 uA into the load) and at most 4.4 mV at the other corners
+(wake runs of the figure runs). The load must still not rely on VOUT until READY is high.
 
 Verilog-A model
 ---------------
@@ -283,47 +338,47 @@ the supply coupling, dropout and the enables. The sequencer's bench runs against
      - ss_hot
      - ff_hot
    * - PSRR at 10 kHz (dB)
-     - 45.23 / 45.26
-     - 43.15 / 43.18
-     - 43.15 / 43.19
-     - 46.89 / 46.91
+     - 63.22 / 62.41
+     - 61.60 / 60.90
+     - 66.25 / 65.09
+     - 66.59 / 65.65
    * - PSRR at 1 MHz (dB)
-     - 6.79 / 6.82
-     - 5.45 / 5.48
-     - 5.51 / 5.55
-     - 7.98 / 8.01
+     - 23.51 / 34.44
+     - 22.14 / 30.87
+     - 24.33 / 32.96
+     - 26.33 / 42.94
    * - UGB, 0 pF (MHz)
-     - 1.917 / 1.911
-     - 1.506 / 1.502
-     - 1.513 / 1.508
-     - 2.315 / 2.305
+     - 1.911 / 1.852
+     - 1.492 / 1.449
+     - 1.518 / 1.470
+     - 2.341 / 2.266
    * - Phase margin, 0 pF (deg)
-     - 102.3 / 101.7
-     - 102.2 / 101.8
-     - 103.3 / 102.7
-     - 101.1 / 100.4
+     - 93.4 / 92.2
+     - 93.6 / 92.3
+     - 95.1 / 93.8
+     - 92.4 / 91.3
    * - Output noise (uVrms)
-     - 37.89 / 37.91
-     - 35.95 / 35.99
-     - 42.24 / 42.22
-     - 41.30 / 41.29
+     - 43.08 / 42.54
+     - 41.03 / 40.49
+     - 48.18 / 47.26
+     - 46.52 / 46.02
    * - Output at 1.65 V in (V)
-     - 1.4000 / 1.3999
-     - 1.4000 / 1.3999
+     - 1.4000 / 1.4000
      - 1.4000 / 1.3999
      - 1.4000 / 1.4000
+     - 1.4000 / 1.4001
 
-The table comes from the model bench of the CI run, whose transistor side has the extracted core.
-The model is fitted at 5 mA, so it holds best there. Its pass-device law reads high in deep triode,
-so dropout well below 1.65 V is optimistic, and its first-order bias start-up makes the start of
-the soft-start lag the transistors' by up to 0.17 V (doc/model.rst). When the amplifier's tail is
-drawn with half its units (the planted fault tail_half_units), the model bench at ss_cold reads
-38.08 dB on the model and 38.13 dB on the transistors, so the model follows the circuit.
+The table comes from the model bench in the figure runs, whose transistor side has the extracted
+core. The model is fitted at 5 mA, so it holds best there. Its pass-device law reads high in deep
+triode, so dropout well below 1.65 V is optimistic, and its first-order bias start-up makes the
+start of the soft-start lag the transistors' by up to 0.17 V (doc/model.rst). Its injector has
+one pole, so its PSRR at 1 MHz reads 9 to 17 dB below the transistors'.
 
 Area
 ----
 
-The drawn core measures 181 by 130 um (23,671 um2), of which Cc takes 59 by 59 um. The rest of
+The drawn core measures 231 by 141 um (32,492 um2), of which Cc takes 59 by 59 um and Cs
+67 by 67 um. The rest of
 the macro is not drawn. Its area below is an estimate from the device sizes of the schematics
 and from the flow's die for the sequencer, with the capacitors placed beside the circuits rather
 than over them.
@@ -334,15 +389,15 @@ than over them.
    * - Part
      - Area (um2)
      - Basis
-   * - Core (bias, error amplifier, Cc and Rz)
-     - 23,671
+   * - Core (bias, error amplifier, injector, boost, Cc, Cs and Rz)
+     - 32,492
      - drawn, from the layout
    * - Pass device
      - about 2,200
      - 280 fingers of 5 by 0.25 um at 0.7 um pitch in four rows, with a tap ring
    * - Divider, feedforward capacitor and bleed
      - about 700
-     - four 0.69 by 73 um res_high_po strips, a 10 by 10 um MIM, eleven 1 by 2 um NMOS
+     - four 0.69 by 73 um res_high_po strips, a 10 by 10 um MIM, ten 1 by 2 um NMOS
    * - Power-down network
      - about 2,000
      - 37 by 37 um soft-start MIM, two 0.35 by 95 um res_high_po strips, switches
@@ -353,18 +408,18 @@ than over them.
      - 2,572
      - the flow's die, 50.7 by 50.7 um, with 72 cells (931 um2) at 30% utilisation
    * - Spacing between the blocks
-     - about 3,600
+     - about 4,600
      - 10% of the total
    * - Macro
-     - about 36,000
+     - about 46,000
      -
 
 Curves
 ------
 
-Each curve is drawn by doc/plot_curves.py from the CI run, with the core extracted and the other
-blocks as schematics. The model's PSRR lies within 0.04 dB of the transistors' and hides under
-their curves.
+Each curve is drawn by doc/plot_curves.py from the figure runs, with the core extracted and the
+other blocks as schematics. The cancellation leaves a notch in the PSRR near 1 MHz, where the
+injection's phase and the loop's own rejection meet, and the model's one-pole injector misses it.
 
 .. figure:: bruma_loop_gain.png
 
@@ -372,11 +427,13 @@ their curves.
 
 .. figure:: bruma_psrr.png
 
-   PSRR at 5 mA at every corner, with the model's curve at tt and at the worst corner.
+   PSRR from 10 Hz to 100 MHz at 5 mA, 0 and 100 pF, at every corner, with the model's curve at
+   tt and at the worst corner at 10 kHz.
 
 .. figure:: bruma_noise.png
 
-   Output noise density at 5 mA at every corner, reference source noiseless.
+   Output noise density at 5 mA at every corner with the injector running, reference source
+   noiseless.
 
 .. figure:: bruma_load_step.png
 
@@ -388,7 +445,7 @@ their curves.
 
 .. figure:: bruma_core_layout.png
 
-   The drawn core, 181 by 130 um (doc/plot_layout.py).
+   The drawn core, 231 by 141 um, with Cc (top right) and Cs under it (doc/plot_layout.py).
 
 Open items
 ----------
@@ -398,5 +455,3 @@ Open items
   is still in dropout, with the output 4.2% (tt) to 22.7% (ff_hot) low (long ramp record on the
   model, doc/long_records.rst). Until this is mended, EN must be held low until VIN is above
   1.65 V. The pending row por_slow_ramp keeps it open.
-- **PSRR at 1 MHz.** The stretch row asks for 20 dB and the regulator gives 5.5 to 8.0 dB, because
-  1 MHz sits just below the 1.5 to 2.3 MHz UGB, where little loop gain is left.

@@ -221,8 +221,17 @@ no noise source and no DC into PG. 1/gm of the cascode against Cs is the sense p
 20 MHz. The injected current bends below 1 MHz with the IBN2 path (c_inj of 9.93 pF at 10 kHz
 against 9.63 pF from the band at ss_hot), and the model's PSRR at 10 kHz, which the model row
 compares, read 5.5 dB high there. c_inj now comes from 10 to 100 kHz and the sense pole from the
-band above. The model's PSRR at 1 MHz stays 9 to 19 dB below the transistors' (model bench),
+band above. The model's PSRR at 1 MHz stays 9 to 17 dB below the transistors' (model bench),
 because one pole does not hold the bias path.
+
+**Model injector in the logic bench.** The first form put the sense pole on a node that
+followed VIN and took c_inj times that node's slope into PG, scaled by the enables. The logic
+bench stopped at 15 ns on a time step too small at the DAC bridge's output, with c_inj at zero
+too, and passed with the node alone or the injection alone. The node now carries the injected
+current itself (c_inj times VIN's slope behind the pole, in uA) and the enables scale a plain
+current. That form, built by OpenVAF, gave 36.3 against 43.1 uVrms of output noise at tt
+although its AC response was unchanged, and a 1 pS conductance on the node restores 43.1 uVrms.
+The cause of either is not traced.
 
 **Layout of the second revision.**
 
@@ -235,7 +244,12 @@ because one pole does not hold the bias path.
   schematic). SRC_EN's spine ran beside INP (5.8 fF) and SS_EN's track beside PG's in the top
   channel (6.9 fF), and a 1.8 V edge on either pulled PG down for a few nanoseconds, while Rz
   parts PG from Cc. The enables now take spines beside IBL and VIN, away from INP, and the hold
-  inverter's PMOS moved to a row whose channel has no PG track.
+  inverter's PMOS moved to a row whose channel has no PG track. The peak fell to 1.425 V.
+- That last 25 mV at power-down (9 mV on the schematic) is not traced. Within 0.3 ns of the
+  enables falling, FB dips by 15 mV and PG by 5 mV while the amplifier's tail dies ahead of its
+  sinks and cascodes, and FOLDN falls from 0.22 to 0.15 V. A four times wider park device on
+  IBN2 left the peak at 1.426 V, wider parks on IBN1 and IBN2 raised it to 1.444 V, and the
+  schematic without the boost gave 1.411 V against 1.409 V with it. It stays within wake_peak.
 - The amplifier's tail fault (half its units) no longer fails psrr_10k: the cancellation holds
   PSRR at 10 kHz at 55 to 56 dB with half the tail. It now fails the noise row (82 uVrms at
   ss_hot).

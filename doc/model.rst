@@ -30,6 +30,10 @@ which is its source and bulk. ``bias`` is the bias level from 0 to 1.
   split into ``g_pg_vin`` to VIN and ``g_pg_vss`` to VSS, each acting about the PG voltage of the
   fit point so that it adds no offset. The share to VIN is the supply coupling through the PMOS
   mirror. PG has ``c_pg_vin`` and ``c_pg_vss`` of its own and INP has ``c_inp``.
+- **Supply-ripple injector.** The internal node SENSE carries, in uA, ``c_inj`` times VIN's
+  slope behind one pole at ``f_inj``, and ``bias * en_soft`` times that current flows from VIN
+  into PG. It stands for bruma_src, whose sense capacitor feeds FOLDN and whose current the
+  cascode passes to PG.
 - **Amplifier noise.** A current ``gm1 * v_n`` into PG, with
   ``S_v(f) = sv_white * (1 + (f_flicker / f) ^ flicker_exponent)``.
 - **Pass device.** ``I = i_spec * (F(v_p) - F(v_p - v_sd)) * (1 + lambda * v_sd)`` with
@@ -74,32 +78,39 @@ at every corner, and with Cc at its nominal value as well it read 15% high at ss
      - Bias time constant
      - A third of the time to within 5% of the final bleed reference current after BIAS_EN, core
        loaded by a pass block whose device is off
-     - 0.227 us
+     - 0.236 us
    * - gm1, f_amp
      - Amplifier transconductance and its pole
      - Short-circuit current into PG for AC on INP, at 1 kHz, and its phase lag at 2 MHz
-     - 0.181 mS, 37.2 MHz
+     - 0.184 mS, 9.64 MHz
    * - i_max
      - Output current limit
      - Short-circuit current into PG with INP 0.3 V above and below the fit point
-     - 18.8 uA
+     - 19.2 uA
    * - g_pg_vin, c_pg_vin
      - Output admittance to VIN
-     - Short-circuit current into PG for AC on VIN, at 1 kHz and 1 MHz
-     - 117 nS, 30 fF
+     - Short-circuit current into PG for AC on VIN, at 1 kHz and 1 MHz, with the injector held
+       off (SRC_EN low)
+     - 150 nS, 31 fF
    * - g_pg_vss, c_pg_vss
      - Rest of the PG admittance
-     - PG admittance with OUT following PG, less the share to VIN, plus the pass block's PG wiring
-     - 3.8 nS, 123 fF
+     - PG admittance with OUT following PG, less the share to VIN, plus the pass block's PG
+       wiring. A negative c_pg_vss fails the fit
+     - 0.65 nS, 194 fF
+   * - c_inj, f_inj
+     - Injector
+     - The short-circuit current into PG for AC on VIN with the injector running less the same
+       with it held off: c_inj from 10 to 100 kHz, f_inj from the phase from 0.1 to 20 MHz
+     - 8.97 pF, 4.80 MHz
    * - c_inp
      - Amplifier input capacitance
      - Admittance at INP at 1 MHz
-     - 111 fF
+     - 135 fF
    * - sv_white, f_flicker, flicker_exponent
      - Input noise density
      - .noise of the core from 10 Hz to 1 MHz referred to INP, least squares on relative error,
        exponent from a grid
-     - 28 nV/rtHz, 48 kHz, 0.87
+     - 37 nV/rtHz, 30 kHz, 0.90
    * - v_th, n_slope, i_spec, lambda
      - Pass device law
      - Seven curves from 0.05 to 0.6 V source-drain, gate swept, above 0.1 mA, with the current,
@@ -120,7 +131,7 @@ at every corner, and with Cc at its nominal value as well it read 15% high at ss
    * - i_bleed
      - Bleed current
      - Output current of bruma_pass with and without the bleed reference current
-     - 20.2 uA
+     - 18.2 uA
    * - r_soft, c_soft, r_bypass
      - Soft-start path
      - bruma_pwr with VREF_SS held at 0.35 V and driven, then with the bypass closed at 0.70 V
@@ -141,8 +152,12 @@ What the model leaves out
   current over the corners. At tt it reads 48% high in deep triode (0.05 V across, 1.2 V of gate
   drive), so dropout well below 1.65 V is optimistic. Weak inversion is not fitted.
 - One pole stands for the folding and mirror nodes, and the coupling from VIN to PG is a
-  conductance and a capacitance. Both hold to a few MHz. The PSRR curves at tt part by at most
-  0.04 dB up to 3 MHz and by 0.18 dB near 24 MHz.
+  conductance, a capacitance and the injector's one pole. The injection bends below 1 MHz with
+  the supply ripple that reaches IBN2 through the bias mirror, which the model does not hold,
+  so its PSRR lies within 0.7 to 1.2 dB of the transistors' at 10 kHz and 9 to 17 dB below them
+  at 1 MHz, where the cancellation deepens the transistors' notch.
+- The release boost is not modelled. It rests off, and its 2 uA tail from VOUT is missing from
+  the model's bleed (18.2 uA at tt against 20 uA in the circuit).
 - The noise of the pass device, the bleed and the bias through IBL, the coupling from VIN through
   the bleed's mirror, and the non-reciprocal gate-drain capacitance of the pass device (0.58 pF
   from PG to VOUT against 0.10 pF back) are not modelled.
@@ -153,10 +168,10 @@ What the model leaves out
 Model against transistors
 -------------------------
 
-Each column comes from one ``signoff sim`` run of the model bench (``python3 model/bench.py``) at
-that corner, in a temporary configuration that includes signoff/bruma.toml and adds the bench with
-its ``[spice]`` osdi line. The transistor side simulates the extracted core with bruma_pass and
-bruma_pwr as schematics, and its PSRR, loop, noise and dropout figures equal those of the psrr,
+Each column comes from the ``signoff sim`` run of the model bench (``python3 model/bench.py``) at
+that corner, in the figure runs of the second revision on commit 79b2477. The model's later form
+of the injector (design notes) gave the same figures at every corner. The transistor side
+simulates the extracted core with bruma_pass and bruma_pwr as schematics, and its PSRR, loop, noise and dropout figures equal those of the psrr,
 loop (5 mA, 0 pF), noise and dropout benches at tt. Figures are at 5 mA, the loop with no load
 capacitance, noise from 10 Hz to 100 kHz with the reference source noiseless, and dropout at
 1.65 V in.
@@ -170,43 +185,43 @@ capacitance, noise from 10 Hz to 100 kHz with the reference source noiseless, an
      - ss_hot
      - ff_hot
    * - psrr_err_db (at most 3 dB)
-     - 0.03
-     - 0.03
-     - 0.04
-     - 0.02
+     - 0.81
+     - 0.69
+     - 1.16
+     - 0.94
    * - PSRR at 10 kHz, model / transistors (dB)
-     - 45.23 / 45.26
-     - 43.15 / 43.18
-     - 43.15 / 43.19
-     - 46.89 / 46.91
+     - 63.22 / 62.41
+     - 61.60 / 60.90
+     - 66.25 / 65.09
+     - 66.59 / 65.65
    * - PSRR at 1 MHz, model / transistors (dB)
-     - 6.79 / 6.82
-     - 5.45 / 5.48
-     - 5.51 / 5.55
-     - 7.98 / 8.01
+     - 23.51 / 34.44
+     - 22.14 / 30.87
+     - 24.33 / 32.96
+     - 26.33 / 42.94
    * - UGB, model / transistors (MHz)
-     - 1.918 / 1.911
-     - 1.506 / 1.502
-     - 1.513 / 1.508
-     - 2.315 / 2.305
+     - 1.911 / 1.852
+     - 1.492 / 1.449
+     - 1.518 / 1.470
+     - 2.341 / 2.266
    * - Phase margin, model / transistors (deg)
-     - 102.3 / 101.7
-     - 102.2 / 101.8
-     - 103.3 / 102.8
-     - 101.1 / 100.4
+     - 93.4 / 92.2
+     - 93.6 / 92.3
+     - 95.1 / 93.8
+     - 92.4 / 91.3
    * - Output noise, model / transistors (uVrms)
-     - 37.89 / 37.91
-     - 35.95 / 35.99
-     - 42.24 / 42.22
-     - 41.30 / 41.29
+     - 43.08 / 42.54
+     - 41.03 / 40.49
+     - 48.18 / 47.26
+     - 46.52 / 46.02
    * - Output at 1.65 V in, model / transistors (V)
-     - 1.4000 / 1.3999
-     - 1.4000 / 1.3999
+     - 1.4000 / 1.4000
      - 1.4000 / 1.3999
      - 1.4000 / 1.4000
+     - 1.4000 / 1.4001
 
 The bench writes both PSRR curves (psrr_transistors.dat and psrr_model.dat, complex vout/vin from
-100 Hz to 100 MHz) in its run folder for the datasheet. One run took 32 to 57 s a corner on one
+100 Hz to 100 MHz) in its run folder for the datasheet. One run took 52 to 61 s a corner on one
 core.
 
 A wake-up at tt with 280 Ohm and 100 pF on the output, enables switched on the sequencer's

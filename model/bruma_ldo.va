@@ -122,10 +122,15 @@ module bruma_ldo_va(VIN, VSS, VREF, VOUT, BIAS_EN, SS_EN, SS_DONE, FB, INP);
         I(PG, VSS) <+ ddt(c_pg_vss * V(PG, VSS));
 
         // SUPPLY-RIPPLE INJECTOR
-        // SENSE follows VIN behind the sense pole, and PG takes c_inj times its slope
-        I(SENSE, VSS) <+ V(SENSE, VSS) - V(VIN, VSS);
+        // SENSE carries the injected current in uA, c_inj times VIN's slope behind the
+        // sense pole. With the pole on VIN's voltage instead and the enables scaling a ddt,
+        // the logic bench stopped on a time step too small at the first enable edges.
+        I(SENSE, VSS) <+ V(SENSE, VSS) - 1.0e6 * c_inj * ddt(V(VIN, VSS));
         I(SENSE, VSS) <+ ddt(V(SENSE, VSS) / (`M_TWO_PI * f_inj));
-        I(VIN, PG) <+ bias * en_soft * c_inj * ddt(V(SENSE, VSS));
+        I(VIN, PG) <+ bias * en_soft * 1.0e-6 * V(SENSE, VSS);
+        // Without this 1 pS the OpenVAF build gave 15% less output noise at tt, although
+        // the injector carries no noise and its AC response was unchanged.
+        I(SENSE, VSS) <+ 1.0e-12 * V(SENSE, VSS);
 
         // PASS DEVICE
         v_sg = V(VIN, PG);

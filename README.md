@@ -4,24 +4,30 @@ BRUMA is a capless low-dropout regulator hard macro on SKY130. It supplies a qui
 
 The loop is a two-stage Miller amplifier. A PMOS-input folded-cascode error amplifier drives the gate (PG) of a pfet_01v8 pass device. Cc (cap_mim_m3_1) in series with the nulling resistor Rz (res_high_po) runs from VOUT to PG. Cc splits the poles, and Rz, above 1/gm of the pass device at its lowest-gm load, keeps the feedforward zero in the left half-plane at every corner.
 
+Above the loop's crossover Cc holds PG to the quiet output, so supply ripple would appear whole as the pass device's Vsg. A sense capacitor Cs from VIN injects into the folding node FOLDN the current that PG needs to follow VIN, and the amplifier's NMOS cascode carries it into PG. A slew boost pulls PG up when the output rises about 28 mV above its set point after a load release, and the amplifier's cascodes wait for SS_EN, so the gate pull-up owns PG while the bias starts.
+
 ```
  VREF --> bruma_pwr --VREF_SS--> INN -+
                                       +-- bruma_ea --PG--+--> bruma_pass --+--> VOUT
- FB (divider in bruma_pass) ----> INP -+                  +--- bruma_comp --+
- bruma_bias --> bias currents of bruma_ea and of the bleed
+ FB (divider in bruma_pass) ----> INP -+     ^   ^        +--- bruma_comp --+
+ VIN --> bruma_src (Cs) --FOLDN--------------+   |
+ FB, VREF_SS, VOUT --> bruma_boost --mirror gate-+
+ bruma_bias --> bias currents of bruma_ea, bruma_src and the bleed
  VIN --> bruma_por --POR_N--+
  EN, CLK --> AND ----------+--> bruma_seq --> buffers --> BIAS_EN, SS_EN, SS_DONE, READY
 ```
 
 | Cell | Contents |
 |---|---|
-| cells/bruma_bias.spice | Beta multiplier on a res_high_po source resistor, start-up branch, power-down by BIAS_EN |
+| cells/bruma_bias.spice | Beta multiplier on a res_high_po source resistor, start-up branch, power-down by BIAS_EN, cascode hold until SS_EN |
 | cells/bruma_ea.spice | PMOS-input folded-cascode error amplifier |
+| cells/bruma_src.spice | Supply-ripple injector: Cs from VIN into FOLDN through an enable switch, and its sense bias units |
+| cells/bruma_boost.spice | Load-release boost: an offset comparator of FB against VREF_SS on OUT that pulls the mirror's gate |
 | cells/bruma_comp.spice | Rz in series with Cc, VOUT to PG |
-| cells/bruma_pass.spice | Pass device, 1:1 divider with a feedforward MIM, 20 uA bleed |
+| cells/bruma_pass.spice | Pass device, 1:1 divider with a feedforward MIM, 18 of the 20 uA bleed |
 | cells/bruma_pwr.spice | Gate pull-up, VOUT pull-down, soft-start with its series switch, bypass and discharge |
 | cells/bruma_por.spice | VIN power-on reset |
-| cells/bruma_core.spice | Bias, error amplifier and compensation (the core to be drawn) |
+| cells/bruma_core.spice | Bias, error amplifier, injector, boost and compensation (the drawn core) |
 | cells/bruma_ldo.spice | The analog regulator |
 | cells/bruma.spice | The macro: regulator, power-on reset, clock gate, sequencer and its output buffers |
 | rtl/bruma_seq.sv | Wake-up sequencer |
@@ -31,47 +37,52 @@ The loop is a two-stage Miller amplifier. A PMOS-input folded-cascode error ampl
 
 ## Layout
 
-The core (bias, error amplifier and compensation) is drawn by layout/bruma_core.py with klayout.db on the kit's layers, and `make layout` writes build/layout/bruma_core.gds. It measures 181 by 130 um (23,671 um2, figure bruma_core.area_um2), of which Cc takes 59 by 59 um. Transistors stand in rows, each row in a guard ring of its own, with a channel of met2 tracks above it. Met3 stubs rise from each device's straps to its tracks, and met4 spines join a net's tracks across channels, to the left of the bias for the nets of the bias alone and to the right of the amplifier for the rest. The input pair is one common-centroid row (ABBA BAAB, three fingers a unit) with a dummy at each end, in a TAIL well with its own ring. The folded sinks and the PMOS mirror are interleaved pair by pair, and the beta multiplier's 1 unit sits between its two groups of four. Cc and Rz sit beside the PG spine. doc/bruma_core_layout.png is drawn by doc/plot_layout.py.
+The core (bias, error amplifier, supply-ripple injector, release boost and compensation) is drawn by layout/bruma_core.py with klayout.db on the kit's layers, and `make layout` writes build/layout/bruma_core.gds. It measures 231 by 141 um (32,492 um2, figure bruma_core.area_um2), of which Cc takes 59 by 59 um and Cs, hung 2 um under it, 67 by 67 um. Transistors stand in rows, each row in a guard ring of its own, with a channel of met2 tracks above it. Met3 stubs rise from each device's straps to its tracks, and met4 spines join a net's tracks across channels, to the left of the bias for the nets of the bias alone and to the right of the amplifier for the rest. The input pair is one common-centroid row (ABBA BAAB, three fingers a unit) with a dummy at each end, in a TAIL well with its own ring. The folded sinks, with the injector's six sense bias units among them, and the PMOS mirror are interleaved pair by pair, and the beta multiplier's 1 unit sits between its two groups of four. The release boost's load mirror has a well of its own on OUT. The enables take spines beside IBL and VIN, away from INP and PG. Cc, Cs and Rz sit beside the PG and SENSE spines. doc/bruma_core_layout.png is drawn by doc/plot_layout.py.
 
 `signoff run signoff/bruma_core.toml` checks the drawn core: KLayout's and Magic's DRC with no error, an LVS match and its core_start row on the extraction at every corner. Its run in the clean-clone `.ci/run` of 2026-12-25 ended SIGNOFF PASS.
 
 ## Results
 
-The datasheet, doc/datasheet.rst, gives every figure with its corner, its source and its run, with the main curves and the area. Below is the worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification. The column "Extracted core" is from the whole `signoff run signoff/bruma.toml` in the clean-clone `.ci/run` of 2026-12-25 on commit 08e368b, which ended SIGNOFF PASS, in which every bench simulates Magic's extraction of the core with its wiring capacitance, and the pass device, power-down network, power-on reset and kit cells as their schematics. The row core_start is from the `signoff run signoff/bruma_core.toml` of the same CI run. The column "Schematic" repeats the worst figure of the earlier run on the core's schematic with estimated wire loads, for comparison.
+The datasheet, doc/datasheet.rst, gives every figure with its corner, its source and its run, with the main curves and the area. Below is the worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification. The column "Extracted core" is from `signoff sim` runs of one bench at a time at the four corners on commit 79b2477 (the figure runs), in which every bench simulates Magic's extraction of the core with its wiring capacitance, and the pass device, power-down network, power-on reset and kit cells as their schematics. `.ci/run` runs the same benches whole. The column "First revision" repeats the extracted figure of the clean-clone `.ci/run` on commit 08e368b, before the second revision.
 
-| Row | Limit | Extracted core | Where | Schematic |
+| Row | Limit | Extracted core | Where | First revision |
 |---|---|---|---|---|
-| Phase margin, 0.1 and 5 mA, 0 to 100 pF | at least 45 deg | 60.0 deg | ff_hot, 0.1 mA, 100 pF | 60.2 deg |
-| Output noise, 10 Hz to 100 kHz, 5 mA | at most 60 uVrms | 42.2 uVrms | ss_hot | 42.2 uVrms |
-| PSRR at 10 kHz, 5 mA | at least 40 dB | 43.2 dB | ss_cold | 43.5 dB |
-| PSRR at 1 MHz, 5 mA (stretch) | at least 20 dB | 5.5 dB, not met | ss_cold | 5.7 dB |
-| Undershoot, 0.1 to 5 mA in 1 us | at most 100 mV | 77.1 mV | ss_hot, 100 pF | 74.7 mV |
+| Phase margin, 0.1 and 5 mA, 0 to 100 pF | at least 45 deg | 52.4 deg | ff_hot, 0.1 mA, 100 pF | 60.0 deg |
+| Output noise, 10 Hz to 100 kHz, 5 mA | at most 60 uVrms | 47.3 uVrms | ss_hot | 42.2 uVrms |
+| PSRR at 10 kHz, 5 mA, 0 and 100 pF | at least 40 dB | 60.9 dB | ss_cold | 43.2 dB (0 pF) |
+| PSRR at 1 MHz, 5 mA, 0 and 100 pF (stretch) | at least 20 dB | 30.8 dB | ss_cold, 100 pF | 5.5 dB (0 pF), not met |
+| Undershoot, 0.1 to 5 mA in 1 us | at most 100 mV | 84.9 mV | ss_hot, 100 pF | 77.1 mV |
 | Settling to 1% | at most 3 us | 1.01 us | ss_hot, 100 pF | 1.01 us |
 | Output at 5 mA, 1.65 V in | at least 1.372 V | 1.3999 V | ss_cold | 1.3999 V |
-| Same, mean minus 3 sigma of 30 mismatch samples | at least 1.372 V | 1.3867 V | tt | 1.3865 V |
+| Same, mean minus 3 sigma of 30 mismatch samples | at least 1.372 V | 1.3856 V | ss_cold | 1.3867 V (tt) |
 | Power-down release to READY | at most 10 us | 7.73 us | every corner | 7.73 us |
-| Output error when READY rises | at most 1% | 0.011% | ss_hot, 5 mA, 100 pF | 0.0001% |
-| Highest output during wake-up and power-down | at most 1.47 V | 1.403 V | ss_cold, 0 pF, 5 mA | 1.404 V |
-| Output after a sequenced wake-up, tt | 1.386 to 1.414 V | 1.4000 to 1.4003 V | tt | 1.4000 to 1.4003 V |
-| Output after a sequenced wake-up | 1.372 to 1.428 V | 1.3998 to 1.4005 V | every corner | 1.3999 to 1.4005 V |
-| Bias start-up to within 5% | at most 1 us | 0.67 us | ss_hot | 0.48 us |
-| Core alone, bias start-up to within 5% (core_start) | at most 1 us | 0.66 us | ss_hot | no row then |
-| Quiescent current, no load, tt | at most 120 uA | 79.4 uA | tt | 79.4 uA |
+| Output error when READY rises | at most 1% | 0.031% | ss_hot, 5 mA, 100 pF | 0.011% |
+| Highest output during wake-up and power-down | at most 1.47 V | 1.426 V | ff_hot, 0 pF, 5 mA | 1.403 V |
+| Output after a sequenced wake-up, tt | 1.386 to 1.414 V | 1.4000 to 1.4004 V | tt | 1.4000 to 1.4003 V |
+| Output after a sequenced wake-up | 1.372 to 1.428 V | 1.3999 to 1.4007 V | every corner | 1.3998 to 1.4005 V |
+| Bias start-up to within 5% | at most 1 us | 0.69 us | ss_hot | 0.67 us |
+| Core alone, bias start-up to within 5% (core_start) | at most 1 us | 0.69 us | ss_hot | 0.66 us |
+| Quiescent current, no load, tt, from VIN, EN and VREF | at most 120 uA | 90.1 uA | tt | 79.4 uA (VIN alone) |
 | Power-down current, ff_hot (stretch) | at most 1 uA | 0.39 uA, of which 0.38 uA is the Liberty estimate of the sequencer | ff_hot | 0.39 uA |
-| Model against transistors, PSRR at 10 kHz (model_psrr) | at most 3 dB | 0.036 dB (model and extraction) | ss_hot | no row then |
-| Sequencer bench around the model, failed checks | 0 | 0 (RTL and model) | tt | no row then |
-| Reset test in Icarus, unknown outputs | 0 | 0 (RTL) | | no row then |
-| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7.7 ns and 0.15 ns (routed by the stock flow) | slow, fast | no row then |
-| Sequencer routing and design-rule violations | 0 | 0 (routed by the stock flow) | | no row then |
+| Model against transistors, PSRR at 10 kHz (model_psrr) | at most 3 dB | 1.16 dB (model and extraction) | ss_hot | 0.036 dB |
+| Sequencer bench around the model, failed checks | 0 | 0 (RTL and model) | tt | 0 |
+| Reset test in Icarus, unknown outputs | 0 | 0 (RTL) | | 0 |
+| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7.7 ns and 0.15 ns (routed by the stock flow, CI run on 08e368b) | slow, fast | same |
+| Sequencer routing and design-rule violations | 0 | 0 (routed by the stock flow, CI run on 08e368b) | | same |
 
-Two rows of the project's own, from the same run, wake the whole macro through a 10 us VIN ramp with EN tied to VIN:
+Rows of the project's own, from the same runs:
 
-| Row | Limit | Extracted core | Where | Schematic |
-|---|---|---|---|---|
-| Output after a 10 us VIN ramp with EN tied to VIN (own row) | 1.372 to 1.428 V | 1.4002 to 1.4005 V | every corner | 1.4002 to 1.4005 V |
-| Output error when READY rises after that ramp (own row) | at most 1% | 0.0008% | ss_hot | 0% |
+| Row | Limit | Extracted core | Where |
+|---|---|---|---|
+| Highest output after the load falls from 5 to 0.1 mA in 1 us, 0 and 100 pF (release_peak) | at most 1.47 V | 1.452 V | ss_hot, 0 pF |
+| Output rise between EN and SS_EN, both wakes (wake_glitch) | at most 50 mV | 20.7 mV | ff_hot, 0.1 mA, 0 pF |
+| Lowest PSRR from 10 Hz to 100 MHz, 5 mA, 0 and 100 pF (psrr_floor) | at least -3 dB | 1.8 dB | ss_hot, 0 pF |
+| PSRR at 1 MHz, held once met (psrr_1m_held) | at least 20 dB | 30.8 dB | ss_cold, 100 pF |
+| PSRR at 1 MHz, mean minus 3 sigma of 30 mismatch samples (psrr_1m_mismatch) | at least 20 dB | 23.4 dB | ss_cold, 100 pF |
+| Output after a 10 us VIN ramp with EN tied to VIN (por_wake) | 1.372 to 1.428 V | 1.4003 to 1.4007 V | every corner |
+| Output error when READY rises after that ramp (por_wake_ready_error) | at most 1% | 0.0093% | ss_hot |
 
-The extraction slows the bias start-up through the wiring on the beta multiplier's gates (doc/design_notes.rst). Each of the four planted faults (tests/faults/) was caught in that CI run: Cc at a tenth of its side fails pm, the amplifier's tail with half its units fails psrr_10k, a swapped pair unit fails the core's LVS, and READY at the soft-start count fails the sequencer bench.
+The cancellation costs 12 uA of quiescent current and about 5 uVrms of noise at ss_hot (its sense bias units; Cs itself adds none), and the extra pole on FOLDN and the boost's input cost about 8 degrees of phase margin at ff_hot. After a load release with 100 pF the boost pulls the output down to 1.349 V for about 0.2 us at ff_hot. The extraction slows the bias start-up through the wiring on the beta multiplier's gates (doc/design_notes.rst). Five planted faults (tests/faults/) are run by `signoff run`: Cc at a tenth of its side fails pm, Cs at a tenth of its side fails psrr_1m_held, the amplifier's tail with half its units fails noise, a swapped pair unit fails the core's LVS, and READY at the soft-start count fails the sequencer bench. Each was checked on its own row with `signoff sim` on the extraction at one corner (Cc: pm at tt, -14.9 deg; Cs: 7.0 dB at tt; tail: 82.4 uVrms at ss_hot) or, for the LVS and logic faults, in the earlier CI runs.
 
 ## Pins
 
@@ -100,7 +111,7 @@ The project needs the sign-off tool `signoff`, which judges the drawn core (DRC,
 
     make signoff
 
-`make crossings` runs the shortest benches at the corner crossings outside CI, `make records` runs the long records on the model (doc/long_records.rst), and `make flow` takes the sequencer through the stock flow into build/flow. doc/plot_curves.py draws the datasheet's curves from a sign-off run folder.
+`make crossings` runs the shortest benches at the corner crossings outside CI, `make records` runs the long records on the model (doc/long_records.rst), and `make flow` takes the sequencer through the stock flow into build/flow. doc/plot_curves.py draws the datasheet's curves from a sign-off run folder, or from `signoff sim` folders of the plotted benches copied under one spec folder.
 
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which also lists every part not built yet. `.ci/run` builds everything, runs the tests and runs `signoff run` on each configuration in signoff/.
 
