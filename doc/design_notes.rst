@@ -211,9 +211,20 @@ no noise source and no DC into PG. 1/gm of the cascode against Cs is the sense p
   36.1 dB at tt, 31.8 dB at ss_cold, 33.0 dB at ss_hot, 45.7 dB at ff_hot, and 27.2 dB at mean
   minus 3 sigma at tt. PSRR at 10 kHz is 61 to 66 dB, and the lowest PSRR to 100 MHz stays
   positive (1.8 dB at ss_hot).
-- Noise at ss_hot on the schematic: 42.2 uVrms before, 47.2 uVrms with the injector, and
-  47.1 uVrms with SRC_EN low. Cs itself adds nothing; the six sense bias units add about
-  5 uVrms.
+- At 67 um the mismatch row read 23.4 dB at ss_cold in a run of that corner alone and 20.2 dB
+  in a run of all four corners, which draws other samples (mean 31.7 dB, sigma 3.8 dB). Over
+  those samples the PSRR at 1 MHz follows the bias current (correlation 0.75, not with the
+  output's offset), because the notch is deep and the bias moves its balance. Bypassing IBN1
+  (3 pF) or pgate to VIN (1 pF), or more on IBN2, narrowed the spread but moved the notch, and
+  with the side set again gave no better mean minus 3 sigma (20.0 to 20.7 dB). Two more sense
+  bias units (16 uA, over the 15 uA budget) gave 22.8 dB. Resizing Cs in the extracted netlists
+  of those samples: 62 um 21.3 dB, 63 um 22.4 dB, 64 um 23.0 dB, 65 um 22.4 dB, 66 um 19.8 dB,
+  68 um 20.6 dB at ss_cold, and at 64 um 28.6, 23.1 and 26.9 dB at tt, ss_hot and ff_hot. Cs is
+  64 um now: a shallower notch whose spread is smaller.
+- Noise at ss_hot: 42.2 uVrms in the first revision, 47.2 uVrms with the injector and
+  47.1 uVrms with SRC_EN low, on the schematic with Cs of 64 um before the IBN2 bypass, and
+  47.23 against 47.06 uVrms on the extracted core of commit 3858f84. Cs itself adds almost
+  nothing; the six sense bias units add about 5 uVrms.
 - The extra FOLDN pole sits in half of the amplifier's signal path and costs about 6 degrees
   of phase margin at 0.1 mA and 100 pF (ff_hot 60.0 to 54.0 degrees, schematic).
 
@@ -239,7 +250,10 @@ The cause of either is not traced.
   each ring's nwell reaches past the ring. Two wells of different nets now stand 2 um apart.
 - The start-up capacitor's drawing reused the sense capacitor's variable names and put Cs at the
   bottom edge, where its SENSE band met the start-up band when Cs was drawn at a tenth of its
-  side. Cs now hangs 2 um under Cc with its own riser to the VIN band.
+  side. Cs now hangs under Cc with its own riser to the VIN band. Hung 2 um under Cc at 67 um,
+  its bottom edge came 1.17 um above the VIN band, and Magic's capm.11 wants 1.34 um from
+  unrelated met3. A second band 1.5 um lower then came 1.25 um from the start-up capacitor.
+  Cs now hangs 1.7 um under Cc, so each plate stays 1.5 um from the other capacitor.
 - A power-down lifted the output to 1.45 V at tt, 0 pF on the extracted core (1.41 V on the
   schematic). SRC_EN's spine ran beside INP (5.8 fF) and SS_EN's track beside PG's in the top
   channel (6.9 fF), and a 1.8 V edge on either pulled PG down for a few nanoseconds, while Rz

@@ -158,9 +158,10 @@ it now.
      - A noise budget of 15 to 25 uVrms for the injector with the total under 50 uVrms, and
        .noise with and without Cs before any PSRR tuning.
      - noise row at every corner. The injector has no sense device of its own: Cs feeds
-       FOLDN and the amplifier's cascode is its sense device, so Cs adds no noise (47.08
-       against 47.23 uVrms at ss_hot on the schematic, SRC_EN low and high). The six sense
-       bias units add about 5 uVrms there (42.2 to 47.2 uVrms). doc/design_notes.rst.
+       FOLDN and the amplifier's cascode is its sense device, so Cs adds almost no noise
+       (47.06 against 47.23 uVrms at ss_hot on the extracted core, SRC_EN low and high,
+       commit 3858f84). The six sense bias units add about 5 uVrms there (42.2 uVrms in the
+       first revision). doc/design_notes.rst.
    * - E2
      - With the injector inside the core, c_pg_vin holds the injection, c_pg_vss comes out
        negative and the model counts the injection twice.

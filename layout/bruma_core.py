@@ -14,7 +14,7 @@ from plan import Plan, Section  # noqa: E402
 BIAS_X = 0.0
 EA_X = 47.0
 CC_SIDE = 59.0      # um, as XCC of bruma_comp
-CS_SIDE = 64.0      # um, as XCS of bruma_src
+CS_SIDE = 67.0      # um, as XCS of bruma_src
 WELL_GAP = 2.0      # between two wells of different nets: the rings' nwell reaches past them (nwell.2a)
 
 
@@ -239,8 +239,8 @@ def draw(path):
     # SENSE CAPACITOR
     # 1.7 um under Cc, right of the start-up capacitor: bottom plate VIN by the start-up
     # capacitor's met3 band and a riser, top plate SENSE by a met4 band from the
-    # rightmost spine. The band then passes 1.47 um under Cs, and each capacitor's
-    # plate stays 1.5 um from the other (capm.11 wants 1.34 um).
+    # rightmost spine. Each capacitor's plate then stays 1.5 um from the other, and
+    # Cs must end at least 1.34 um above the band (capm.11, unrelated met3).
     sense_x = where["start"] + 7.0
     mim(d, sense_x, sense_bottom, CS_SIDE, CS_SIDE, pitch=2.0)
     d.hwire("met3", where["start"] + 2.5, sense_x + 1.75, bottom, 0.5)
