@@ -14,7 +14,7 @@ at every corner.
 
 Above the crossover Cc holds PG to the quiet output, so supply ripple would appear whole as the
 pass device's Vsg. The supply-ripple injector bruma_src feeds the current of a sense capacitor Cs
-(64 um square, cap_mim_m3_1) from VIN into the folding node FOLDN, and the amplifier's NMOS
+(67 um square, cap_mim_m3_1) from VIN into the folding node FOLDN, and the amplifier's NMOS
 cascode passes it on as less current drawn from PG, so PG follows VIN. 1/gm of the cascode
 against Cs puts the sense pole at 3.8 to 5.9 MHz (f_inj of the model fit), below the 5 MHz
 of the plan at tt, ss_cold and ss_hot. Its six sense bias units take 12 uA. The release
@@ -377,8 +377,8 @@ one pole, so its PSRR at 1 MHz reads 9 to 17 dB below the transistors'.
 Area
 ----
 
-The drawn core measures 228 by 141 um (32,070 um2), of which Cc takes 59 by 59 um and Cs
-64 by 64 um. The rest of the macro is not drawn. Its area below is an estimate from the device sizes of the schematics
+The drawn core measures 231 by 141 um (32,492 um2), of which Cc takes 59 by 59 um and Cs
+67 by 67 um. The rest of the macro is not drawn. Its area below is an estimate from the device sizes of the schematics
 and from the flow's die for the sequencer, with the capacitors placed beside the circuits rather
 than over them.
 
@@ -389,7 +389,7 @@ than over them.
      - Area (um2)
      - Basis
    * - Core (bias, error amplifier, injector, boost, Cc, Cs and Rz)
-     - 32,070
+     - 32,492
      - drawn, from the layout
    * - Pass device
      - about 2,200
@@ -444,7 +444,7 @@ injection's phase and the loop's own rejection meet, and the model's one-pole in
 
 .. figure:: bruma_core_layout.png
 
-   The drawn core, 228 by 141 um, with Cc (top right) and Cs under it (doc/plot_layout.py).
+   The drawn core, 231 by 141 um, with Cc (top right) and Cs under it (doc/plot_layout.py).
 
 Open items
 ----------

@@ -219,8 +219,11 @@ no noise source and no DC into PG. 1/gm of the cascode against Cs is the sense p
   with the side set again gave no better mean minus 3 sigma (20.0 to 20.7 dB). Two more sense
   bias units (16 uA, over the 15 uA budget) gave 22.8 dB. Resizing Cs in the extracted netlists
   of those samples: 62 um 21.3 dB, 63 um 22.4 dB, 64 um 23.0 dB, 65 um 22.4 dB, 66 um 19.8 dB,
-  68 um 20.6 dB at ss_cold, and at 64 um 28.6, 23.1 and 26.9 dB at tt, ss_hot and ff_hot. Cs is
-  64 um now: a shallower notch whose spread is smaller.
+  68 um 20.6 dB at ss_cold, and at 64 um 28.6, 23.1 and 26.9 dB at tt, ss_hot and ff_hot. Drawn
+  at 64 um and run a corner at a time, though, it drew other samples again and missed the row at
+  ss_cold (18.1 dB) and ss_hot (19.1 dB), and its PSRR at 10 kHz reached 80 dB at ff_hot, where
+  model_psrr read 4.8 dB. Cs went back to 67 um. Mean minus 3 sigma of 30 samples moves by about
+  3 dB from draw to draw at this notch, which leaves the row with little margin at ss_cold.
 - Noise at ss_hot: 42.2 uVrms in the first revision, 47.2 uVrms with the injector and
   47.1 uVrms with SRC_EN low, on the schematic with Cs of 64 um before the IBN2 bypass, and
   47.23 against 47.06 uVrms on the extracted core of commit 3858f84. Cs itself adds almost

@@ -37,7 +37,7 @@ Above the loop's crossover Cc holds PG to the quiet output, so supply ripple wou
 
 ## Layout
 
-The core (bias, error amplifier, supply-ripple injector, release boost and compensation) is drawn by layout/bruma_core.py with klayout.db on the kit's layers, and `make layout` writes build/layout/bruma_core.gds. It measures 231 by 141 um (32,492 um2, figure bruma_core.area_um2), of which Cc takes 59 by 59 um and Cs, hung 2 um under it, 67 by 67 um. Transistors stand in rows, each row in a guard ring of its own, with a channel of met2 tracks above it. Met3 stubs rise from each device's straps to its tracks, and met4 spines join a net's tracks across channels, to the left of the bias for the nets of the bias alone and to the right of the amplifier for the rest. The input pair is one common-centroid row (ABBA BAAB, three fingers a unit) with a dummy at each end, in a TAIL well with its own ring. The folded sinks, with the injector's six sense bias units among them, and the PMOS mirror are interleaved pair by pair, and the beta multiplier's 1 unit sits between its two groups of four. The release boost's load mirror has a well of its own on OUT. The enables take spines beside IBL and VIN, away from INP and PG. Cc, Cs and Rz sit beside the PG and SENSE spines. doc/bruma_core_layout.png is drawn by doc/plot_layout.py.
+The core (bias, error amplifier, supply-ripple injector, release boost and compensation) is drawn by layout/bruma_core.py with klayout.db on the kit's layers, and `make layout` writes build/layout/bruma_core.gds. It measures 231 by 141 um (32,492 um2, figure bruma_core.area_um2), of which Cc takes 59 by 59 um and Cs, hung 1.7 um under it, 67 by 67 um. Transistors stand in rows, each row in a guard ring of its own, with a channel of met2 tracks above it. Met3 stubs rise from each device's straps to its tracks, and met4 spines join a net's tracks across channels, to the left of the bias for the nets of the bias alone and to the right of the amplifier for the rest. The input pair is one common-centroid row (ABBA BAAB, three fingers a unit) with a dummy at each end, in a TAIL well with its own ring. The folded sinks, with the injector's six sense bias units among them, and the PMOS mirror are interleaved pair by pair, and the beta multiplier's 1 unit sits between its two groups of four. The release boost's load mirror has a well of its own on OUT. The enables take spines beside IBL and VIN, away from INP and PG. Cc, Cs and Rz sit beside the PG and SENSE spines. doc/bruma_core_layout.png is drawn by doc/plot_layout.py.
 
 `signoff run signoff/bruma_core.toml` checks the drawn core: KLayout's and Magic's DRC with no error, an LVS match and its core_start row on the extraction at every corner. Its run in the clean-clone `.ci/run` of 2026-12-25 ended SIGNOFF PASS.
 
