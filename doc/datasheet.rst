@@ -95,13 +95,15 @@ Operating conditions
 
 The corners are tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.65 V, -40 C, high resistors and
 capacitors), ss_hot (ss, 1.65 V, 100 C, high passives) and ff_hot (ff, 1.98 V, 100 C, low
-passives). Mismatch is drawn with 30 fixed seeds at tt.
+passives). Mismatch is drawn with 30 fixed seeds at tt in ``signoff run``; the figure runs
+below drew the same number at each corner, one corner a run, and the mismatch rows give the
+worst of those with the tt figure that the sign-off judges beside it.
 
 Electrical characteristics
 --------------------------
 
 Every figure below comes from ``signoff sim`` runs of one bench at a time at the four corners on
-commit 79b2477, called the figure runs here, in which the regulator's transistors simulate the
+commit ab7fa29, called the figure runs here, in which the regulator's transistors simulate the
 core as Magic's extraction. ``.ci/run`` runs the same benches whole in ``signoff run``. The
 sequencer's flow figures are unchanged from the clean-clone ``.ci/run`` on commit 08e368b,
 because the sequencer has not changed since. Each figure is the worst over the corners tt,
@@ -159,7 +161,7 @@ ss_cold, ss_hot and ff_hot, and its source is one of:
      - extraction
    * - Same, mean minus 3 sigma of 30 mismatch samples
      - at least 1.372 V
-     - 1.3856 V
+     - 1.3870 V (tt: 1.3872 V)
      - ss_cold
      - extraction
    * - Power-down release to READY
@@ -169,8 +171,8 @@ ss_cold, ss_hot and ff_hot, and its source is one of:
      - extraction
    * - Output error when READY rises
      - at most 1%
-     - 0.031%
-     - ss_hot, 5 mA, 100 pF
+     - 0.021%
+     - ss_hot, 0.1 mA, 0 pF
      - extraction
    * - Highest output during wake-up and power-down
      - at most 1.47 V
@@ -262,9 +264,9 @@ extraction in the figure runs:
      - at least 20 dB
      - 30.8 dB
      - ss_cold, 100 pF
-   * - Same, mean minus 3 sigma of 30 mismatch samples, every corner
+   * - Same, mean minus 3 sigma of 30 mismatch samples
      - at least 20 dB
-     - 23.4 dB
+     - 20.2 dB (tt: 26.9 dB)
      - ss_cold, 100 pF
    * - Output after a 10 us VIN ramp with EN tied to VIN
      - 1.372 to 1.428 V
@@ -272,7 +274,7 @@ extraction in the figure runs:
      - every corner
    * - Output error when READY rises after that ramp
      - at most 1%
-     - 0.0093%
+     - 0.010%
      - ss_hot
 
 After the load release the boost's kick pulls the output below its set point for about 0.2 us
@@ -304,7 +306,7 @@ sequencer raises its outputs in turn:
 
 These times come from the logic bench of the figure runs (RTL against the model at tt). The wake
 bench of the same runs gives READY 7.726 us after EN at every corner on the extraction, with the
-output within 0.031% of its settled value.
+output within 0.021% of its settled value.
 
 The soft-start charges VREF_SS from VREF with a time constant of at most 0.82 us, so the output
 stays at or below 1.401 V through the soft-start. The highest output of the wake bench, 1.426 V,

@@ -223,10 +223,13 @@ no noise source and no DC into PG. 1/gm of the cascode against Cs is the sense p
   at 64 um and run a corner at a time, though, it drew other samples again and missed the row at
   ss_cold (18.1 dB) and ss_hot (19.1 dB), and its PSRR at 10 kHz reached 80 dB at ff_hot, where
   model_psrr read 4.8 dB. Cs went back to 67 um. Mean minus 3 sigma of 30 samples moves by about
-  3 dB from draw to draw at this notch, which leaves the row with little margin at ss_cold.
+  3 dB from draw to draw at this notch, which leaves the row with little margin at ss_cold:
+  20.2 dB in the run of ss_cold alone on commit ab7fa29, whose layout differs from the first
+  67 um drawing by 0.3 um in where Cs hangs.
 - Noise at ss_hot: 42.2 uVrms in the first revision, 47.2 uVrms with the injector and
   47.1 uVrms with SRC_EN low, on the schematic with Cs of 64 um before the IBN2 bypass, and
-  47.23 against 47.06 uVrms on the extracted core of commit 3858f84. Cs itself adds almost
+  47.26 against 47.06 uVrms on the extracted core of commit ab7fa29 (noise bench, SRC_EN high
+  and low). Cs itself adds almost
   nothing; the six sense bias units add about 5 uVrms.
 - The extra FOLDN pole sits in half of the amplifier's signal path and costs about 6 degrees
   of phase margin at 0.1 mA and 100 pF (ff_hot 60.0 to 54.0 degrees, schematic).

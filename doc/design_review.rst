@@ -159,8 +159,8 @@ it now.
        .noise with and without Cs before any PSRR tuning.
      - noise row at every corner. The injector has no sense device of its own: Cs feeds
        FOLDN and the amplifier's cascode is its sense device, so Cs adds almost no noise
-       (47.06 against 47.23 uVrms at ss_hot on the extracted core, SRC_EN low and high,
-       commit 3858f84). The six sense bias units add about 5 uVrms there (42.2 uVrms in the
+       (47.06 against 47.26 uVrms at ss_hot on the extracted core, SRC_EN low and high,
+       noise bench on commit ab7fa29). The six sense bias units add about 5 uVrms there (42.2 uVrms in the
        first revision). doc/design_notes.rst.
    * - E2
      - With the injector inside the core, c_pg_vin holds the injection, c_pg_vss comes out

@@ -169,8 +169,7 @@ Model against transistors
 -------------------------
 
 Each column comes from the ``signoff sim`` run of the model bench (``python3 model/bench.py``) at
-that corner, in the figure runs of the second revision on commit 79b2477. The model's later form
-of the injector (design notes) gave the same figures at every corner. The transistor side
+that corner, in the figure runs of the second revision on commit ab7fa29. The transistor side
 simulates the extracted core with bruma_pass and bruma_pwr as schematics, and its PSRR, loop, noise and dropout figures equal those of the psrr,
 loop (5 mA, 0 pF), noise and dropout benches at tt. Figures are at 5 mA, the loop with no load
 capacitance, noise from 10 Hz to 100 kHz with the reference source noiseless, and dropout at

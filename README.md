@@ -43,7 +43,7 @@ The core (bias, error amplifier, supply-ripple injector, release boost and compe
 
 ## Results
 
-The datasheet, doc/datasheet.rst, gives every figure with its corner, its source and its run, with the main curves and the area. Below is the worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification. The column "Extracted core" is from `signoff sim` runs of one bench at a time at the four corners on commit 79b2477 (the figure runs), in which every bench simulates Magic's extraction of the core with its wiring capacitance, and the pass device, power-down network, power-on reset and kit cells as their schematics. `.ci/run` runs the same benches whole. The column "First revision" repeats the extracted figure of the clean-clone `.ci/run` on commit 08e368b, before the second revision.
+The datasheet, doc/datasheet.rst, gives every figure with its corner, its source and its run, with the main curves and the area. Below is the worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification. The column "Extracted core" is from `signoff sim` runs of one bench at a time at the four corners on commit ab7fa29 (the figure runs), in which every bench simulates Magic's extraction of the core with its wiring capacitance, and the pass device, power-down network, power-on reset and kit cells as their schematics. `.ci/run` runs the same benches whole. Mismatch rows are signed off at tt; the figure runs drew the 30 samples at each corner, and the table gives the worst of those with the tt figure beside it. The column "First revision" repeats the extracted figure of the clean-clone `.ci/run` on commit 08e368b, before the second revision.
 
 | Row | Limit | Extracted core | Where | First revision |
 |---|---|---|---|---|
@@ -54,9 +54,9 @@ The datasheet, doc/datasheet.rst, gives every figure with its corner, its source
 | Undershoot, 0.1 to 5 mA in 1 us | at most 100 mV | 84.9 mV | ss_hot, 100 pF | 77.1 mV |
 | Settling to 1% | at most 3 us | 1.01 us | ss_hot, 100 pF | 1.01 us |
 | Output at 5 mA, 1.65 V in | at least 1.372 V | 1.3999 V | ss_cold | 1.3999 V |
-| Same, mean minus 3 sigma of 30 mismatch samples | at least 1.372 V | 1.3856 V | ss_cold | 1.3867 V (tt) |
+| Same, mean minus 3 sigma of 30 mismatch samples | at least 1.372 V | 1.3870 V (tt: 1.3872 V) | ss_cold | 1.3867 V (tt) |
 | Power-down release to READY | at most 10 us | 7.73 us | every corner | 7.73 us |
-| Output error when READY rises | at most 1% | 0.031% | ss_hot, 5 mA, 100 pF | 0.011% |
+| Output error when READY rises | at most 1% | 0.021% | ss_hot, 0.1 mA, 0 pF | 0.011% |
 | Highest output during wake-up and power-down | at most 1.47 V | 1.426 V | ff_hot, 0 pF, 5 mA | 1.403 V |
 | Output after a sequenced wake-up, tt | 1.386 to 1.414 V | 1.4000 to 1.4004 V | tt | 1.4000 to 1.4003 V |
 | Output after a sequenced wake-up | 1.372 to 1.428 V | 1.3999 to 1.4007 V | every corner | 1.3998 to 1.4005 V |
@@ -78,11 +78,11 @@ Rows of the project's own, from the same runs:
 | Output rise between EN and SS_EN, both wakes (wake_glitch) | at most 50 mV | 20.7 mV | ff_hot, 0.1 mA, 0 pF |
 | Lowest PSRR from 10 Hz to 100 MHz, 5 mA, 0 and 100 pF (psrr_floor) | at least -3 dB | 1.8 dB | ss_hot, 0 pF |
 | PSRR at 1 MHz, held once met (psrr_1m_held) | at least 20 dB | 30.8 dB | ss_cold, 100 pF |
-| PSRR at 1 MHz, mean minus 3 sigma of 30 mismatch samples (psrr_1m_mismatch) | at least 20 dB | 23.4 dB | ss_cold, 100 pF |
+| PSRR at 1 MHz, mean minus 3 sigma of 30 mismatch samples (psrr_1m_mismatch) | at least 20 dB | 20.2 dB (tt: 26.9 dB) | ss_cold, 100 pF |
 | Output after a 10 us VIN ramp with EN tied to VIN (por_wake) | 1.372 to 1.428 V | 1.4003 to 1.4007 V | every corner |
-| Output error when READY rises after that ramp (por_wake_ready_error) | at most 1% | 0.0093% | ss_hot |
+| Output error when READY rises after that ramp (por_wake_ready_error) | at most 1% | 0.010% | ss_hot |
 
-The cancellation costs 12 uA of quiescent current and about 5 uVrms of noise at ss_hot (its sense bias units; Cs itself adds none), and the extra pole on FOLDN and the boost's input cost about 8 degrees of phase margin at ff_hot. After a load release with 100 pF the boost pulls the output down to 1.349 V for about 0.2 us at ff_hot. The extraction slows the bias start-up through the wiring on the beta multiplier's gates (doc/design_notes.rst). Five planted faults (tests/faults/) are run by `signoff run`: Cc at a tenth of its side fails pm, Cs at a tenth of its side fails psrr_1m_held, the amplifier's tail with half its units fails noise, a swapped pair unit fails the core's LVS, and READY at the soft-start count fails the sequencer bench. Each was checked on its own row with `signoff sim` on the extraction at one corner (Cc: pm at tt, -14.9 deg; Cs: 7.0 dB at tt; tail: 82.4 uVrms at ss_hot) or, for the LVS and logic faults, in the earlier CI runs.
+The cancellation costs 12 uA of quiescent current and about 5 uVrms of noise at ss_hot (its sense bias units; Cs itself adds none), and the extra pole on FOLDN and the boost's input cost about 8 degrees of phase margin at ff_hot. After a load release with 100 pF the boost pulls the output down to 1.349 V for about 0.2 us at ff_hot. The extraction slows the bias start-up through the wiring on the beta multiplier's gates (doc/design_notes.rst). Five planted faults (tests/faults/) are run by `signoff run`: Cc at a tenth of its side fails pm, Cs at a tenth of its side fails psrr_1m_held, the amplifier's tail with half its units fails noise, a swapped pair unit fails the core's LVS, and READY at the soft-start count fails the sequencer bench. Each was checked on its own row with `signoff sim` on the extraction at one corner, the patch applied to a copy of commit 2ee27fd (Cc: pm at tt, -14.8 deg; Cs: 7.0 dB at tt; tail: 82.5 uVrms at ss_hot), or, for the LVS and logic faults, in the earlier CI runs.
 
 ## Pins
 
