@@ -427,13 +427,13 @@ def fit_injector(freq, held, running):
         if np.count_nonzero(band) < 4:
             raise MeasureError(f"the sweep has too few points from {low:g} to {high:g} Hz")
         bands.append(band)
+    low, upper = bands
     injected = np.asarray(running, dtype=complex) - np.asarray(held, dtype=complex)
-    if np.any(injected[bands[0] | bands[1]] == 0):
+    if np.any(injected[low | upper] == 0):
         raise MeasureError("the injector moves no current into PG")
-    inverse = 2j * np.pi * freq / np.where(injected == 0, 1, injected)
-    real = float(np.mean(inverse[bands[0]].real))
-    f = freq[bands[1]]
-    slope = float(np.sum(f * inverse[bands[1]].imag) / np.sum(f * f))
+    real = float(np.mean((2j * np.pi * freq[low] / injected[low]).real))
+    f = freq[upper]
+    slope = float(np.sum(f * (2j * np.pi * f / injected[upper]).imag) / np.sum(f * f))
     if real <= 0:
         raise MeasureError("the injector lowers PG when VIN rises: wrong sign")
     if slope <= 0:
