@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module bruma_seq_cosim (
-  input  logic [2:0] pins_in,   // clk, en, por_n
+  input  logic [3:0] pins_in,   // clk, en, por_n, vgood
   output logic [3:0] pins_out   // bias_en, ss_en, ss_done, ready
 );
 
@@ -11,6 +11,7 @@ module bruma_seq_cosim (
     .clk(pins_in[0]),
     .en(pins_in[1]),
     .por_n(pins_in[2]),
+    .vgood(pins_in[3]),
     .bias_en(pins_out[0]),
     .ss_en(pins_out[1]),
     .ss_done(pins_out[2]),

@@ -17,20 +17,33 @@ RCLK clks clk 50
 * pulse closes the run. EN rises three times while the clock is high, so that
 * the gate at the pin passes an edge at once.
 VENS ens 0 PWL(0 0 0.5u 0 0.501u {vdd} 9u {vdd} 9.001u 0 9.008u 0 9.009u {vdd}
-+ 17.5u {vdd} 17.501u 0 17.8u 0 17.801u {vdd} 18.4u {vdd} 18.401u 0
-+ 18.61u 0 18.611u {vdd} 27.1u {vdd} 27.101u 0 27.4u 0 27.401u {vdd}
-+ 30.9u {vdd} 30.901u 0 31.1u 0 31.101u {vdd} 39.6u {vdd} 39.601u 0
-+ 39.91u 0 39.911u {vdd} 46.9u {vdd} 46.901u 0 47.1u 0 47.101u {vdd}
-+ 55.6u {vdd} 55.601u 0 55.9u 0 55.901u {vdd} 55.908u {vdd} 55.909u 0)
++ 18.9u {vdd} 18.901u 0 19.2u 0 19.201u {vdd} 19.8u {vdd} 19.801u 0
++ 20.01u 0 20.011u {vdd} 28.5u {vdd} 28.501u 0 28.8u 0 28.801u {vdd}
++ 32.3u {vdd} 32.301u 0 32.5u 0 32.501u {vdd} 42.56u {vdd} 42.561u 0
++ 42.87u 0 42.871u {vdd} 49.86u {vdd} 49.861u 0 50.06u 0 50.061u {vdd}
++ 59.8u {vdd} 59.801u 0 60.1u 0 60.101u {vdd} 60.108u {vdd} 60.109u 0)
 REN ens en 50
+
+* VIN GOOD
+* VGOOD drops for 100 ns after READY in the second full wake. It is low at EN
+* in the third and rises in the soft-start, and low at EN in the fifth until
+* after the count has ended. After READY in the fourth it chatters, with low
+* pulses of 5, 60, 40 and 6 ns, the second and third 7 ns apart.
+VVGS vgs 0 PWL(0 {vdd} 16.9u {vdd} 16.901u 0 17u 0 17.001u {vdd}
++ 19.9u {vdd} 19.901u 0 23u 0 23.001u {vdd}
++ 40.4u {vdd} 40.401u 0 40.405u 0 40.406u {vdd} 40.44u {vdd} 40.441u 0
++ 40.5u 0 40.501u {vdd} 40.507u {vdd} 40.508u 0 40.547u 0 40.548u {vdd}
++ 40.607u {vdd} 40.608u 0 40.613u 0 40.614u {vdd}
++ 49.96u {vdd} 49.961u 0 57.9u 0 57.901u {vdd})
+RVG vgs vgood 50
 
 * MACRO
 * As in cells/bruma.spice, with the regulator model and the gated clock brought out
 XREG vin 0 vref vout bias_en ss_en ss_done bruma_ldo_model
 XPOR vin 0 por_n bruma_por
 XCKG clk en 0 0 vin vin clk_g sky130_fd_sc_hd__and2_1
-AIN [por_n en clk_g] [por_d en_d clk_d] bruma_adc
-ASEQ [por_d en_d clk_d] [gclk_d ready_d ss_done_d ss_en_d bias_en_d] logic_cosim
+AIN [vgood por_n en clk_g] [vgood_d por_d en_d clk_d] bruma_adc
+ASEQ [vgood_d por_d en_d clk_d] [gclk_d ready_d ss_done_d ss_en_d bias_en_d] logic_cosim
 AOUT [bias_en_d ss_en_d ss_done_d ready_d] [bias_en_l ss_en_l ss_done_l ready_l] bruma_dac
 AGCLK [gclk_d] [gclk] bruma_dac
 XBB bias_en_l 0 0 vin vin bias_en sky130_fd_sc_hd__buf_2
@@ -43,11 +56,11 @@ RLOAD vout 0 280    $ 5 mA at 1.40 V
 CLOAD vout 0 100p
 
 .control
-save v(en) v(clk) v(gclk) v(bias_en) v(ss_en) v(ss_done) v(ready) v(vout)
-tran 1n 56.5u 0 2n
+save v(en) v(vgood) v(clk) v(gclk) v(bias_en) v(ss_en) v(ss_done) v(ready) v(vout)
+tran 1n 60.7u 0 2n
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata logic.dat v(en) v(clk) v(gclk) v(bias_en) v(ss_en) v(ss_done) v(ready) v(vout)
+wrdata logic.dat v(en) v(vgood) v(clk) v(gclk) v(bias_en) v(ss_en) v(ss_done) v(ready) v(vout)
 .endc
 .end

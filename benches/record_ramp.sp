@@ -21,9 +21,10 @@ RCLK clks clk 50
 * As in cells/bruma.spice, with the regulator model
 XREG vin 0 vref vout bias_en ss_en ss_done bruma_ldo_model
 XPOR vin 0 por_n bruma_por
+XUVLO vin 0 en vref vgood bruma_uvlo
 XCKG clk en 0 0 vin vin clk_g sky130_fd_sc_hd__and2_1
-AIN [por_n en clk_g] [por_d en_d clk_d] bruma_adc
-ASEQ [por_d en_d clk_d] [ready_d ss_done_d ss_en_d bias_en_d] bruma_seq_cosim
+AIN [vgood por_n en clk_g] [vgood_d por_d en_d clk_d] bruma_adc
+ASEQ [vgood_d por_d en_d clk_d] [ready_d ss_done_d ss_en_d bias_en_d] bruma_seq_cosim
 AOUT [bias_en_d ss_en_d ss_done_d ready_d] [bias_en_l ss_en_l ss_done_l ready_l] bruma_dac
 XBB bias_en_l 0 0 vin vin bias_en sky130_fd_sc_hd__buf_2
 XBS ss_en_l 0 0 vin vin ss_en sky130_fd_sc_hd__buf_2

@@ -1,4 +1,4 @@
-// Power-up with EN and the power-on reset unknown until 15 ns, then both low, with the clock gated by EN as at the pin.
+// Power-up with EN, the power-on reset and VGOOD unknown until 15 ns, with the clock gated by EN as at the pin.
 
 `timescale 1ns / 1ps
 
@@ -9,6 +9,7 @@ module seq_reset_tb;
   logic clk_pin = 1'b0;
   logic en;                // unknown until driven, as while VIN rises
   logic por_n;
+  logic vgood;
   logic bias_en, ss_en, ss_done, ready;
   int unknowns = 0;
   int samples = 0;
@@ -17,6 +18,7 @@ module seq_reset_tb;
     .clk(clk_pin & en),
     .en(en),
     .por_n(por_n),
+    .vgood(vgood),
     .bias_en(bias_en),
     .ss_en(ss_en),
     .ss_done(ss_done),
@@ -38,13 +40,28 @@ module seq_reset_tb;
     end
   endtask
 
+  // A known READY that never rises is no unknown, so the test then ends with no figure
+  task automatic wait_ready(input string moment);
+    for (int clock = 0; ready !== 1'b1; clock++) begin
+      if (clock == READY_TIMEOUT_CLOCKS) begin
+        $display("reset: READY never rose %s", moment);
+        if (unknowns == 0) $fatal(1);
+        $display("unknowns = %0d", unknowns);
+        $finish;
+      end
+      @(posedge clk_pin);
+      #1 sample(moment);
+    end
+  endtask
+
   initial begin
     // RESET ASSERTED
-    // Both inputs leave x at a nonzero time. Written as initial values they
+    // The inputs leave x at a nonzero time. Written as initial values they
     // would change before the flops wait on arst_n, and no reset would happen.
     #15;
     por_n = 1'b0;
     en = 1'b0;
+    vgood = 1'b0;
     repeat (10) begin
       @(posedge clk_pin);
       #1 sample("while reset is held");
@@ -52,6 +69,7 @@ module seq_reset_tb;
 
     // POWER-ON RESET RELEASED, EN STILL LOW
     por_n = 1'b1;
+    vgood = 1'b1;
     repeat (4) begin
       @(posedge clk_pin);
       #1 sample("with EN low");
@@ -59,20 +77,29 @@ module seq_reset_tb;
 
     // EN RELEASED
     #3 en = 1'b1;
-    for (int clock = 0; ready !== 1'b1; clock++) begin
-      // A known READY that never rises is no unknown, so the test then ends with no figure
-      if (clock == READY_TIMEOUT_CLOCKS) begin
-        $display("reset: READY never rose");
-        if (unknowns == 0) $fatal(1);
-        $display("unknowns = %0d", unknowns);
-        $finish;
-      end
-      @(posedge clk_pin);
-      #1 sample("after reset");
-    end
+    wait_ready("after reset");
     repeat (4) begin
       @(posedge clk_pin);
       #1 sample("after READY");
+    end
+
+    // VGOOD DROPPED AFTER READY
+    // The logic bench judges READY's timing. Here a READY that stays up is
+    // only named, because the samples that follow still count unknowns.
+    #3 vgood = 1'b0;
+    #1 sample("as VGOOD falls");
+    if (ready !== 1'b0) $display("reset: READY still high with VGOOD low");
+    repeat (4) begin
+      @(posedge clk_pin);
+      #1 sample("with VGOOD low");
+    end
+
+    // VGOOD RETURNED
+    #3 vgood = 1'b1;
+    wait_ready("after VGOOD returned");
+    repeat (4) begin
+      @(posedge clk_pin);
+      #1 sample("after READY returned");
     end
 
     $display("reset: %0d samples of four outputs", samples);

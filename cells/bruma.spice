@@ -1,6 +1,7 @@
 .subckt bruma VIN VSS VREF VOUT EN CLK READY
 XLDO VIN VSS VREF VOUT BIAS_EN SS_EN SS_DONE bruma_ldo
 XPOR VIN VSS POR_N bruma_por
+XUVLO VIN VSS EN VREF VGOOD bruma_uvlo
 
 * CLOCK GATE AT THE PIN
 * EN stops the clock ahead of every flip-flop, so the logic is static in power-down
@@ -8,8 +9,8 @@ XCKG CLK EN VSS VSS VIN VIN CLK_G sky130_fd_sc_hd__and2_1
 
 * SEQUENCER
 * The RTL runs in d_cosim. Bridges meet the kit cells only, at VIN/2.
-AIN [POR_N EN CLK_G] [POR_D EN_D CLK_D] bruma_adc
-ASEQ [POR_D EN_D CLK_D] [READY_D SS_DONE_D SS_EN_D BIAS_EN_D] bruma_seq_cosim
+AIN [VGOOD POR_N EN CLK_G] [VGOOD_D POR_D EN_D CLK_D] bruma_adc
+ASEQ [VGOOD_D POR_D EN_D CLK_D] [READY_D SS_DONE_D SS_EN_D BIAS_EN_D] bruma_seq_cosim
 AOUT [BIAS_EN_D SS_EN_D SS_DONE_D READY_D] [BIAS_EN_L SS_EN_L SS_DONE_L READY_L] bruma_dac
 
 * OUTPUT BUFFERS

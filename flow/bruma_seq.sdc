@@ -13,16 +13,16 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORTS
-# CLK comes through the and2 gate at the pin. EN and the power-on reset are
-# taken as driven by a buf_2, and each output drives one buf_2.
+# CLK comes through the and2 gate at the pin. EN, the power-on reset and
+# VGOOD are taken as driven by a buf_2, and each output drives one buf_2.
 set_driving_cell -lib_cell sky130_fd_sc_hd__and2_1 -pin X [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {en por_n}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {en por_n vgood}]
 set_load 0.005 [all_outputs]
 
-# EN and the power-on reset are asynchronous. Their release reaches the flops
-# through the synchroniser, so only a bound on the reset path is kept.
-set_max_delay 10.0 -ignore_clock_latency -from [get_ports {en por_n}]
-set_false_path -hold -from [get_ports {en por_n}]
+# EN, the power-on reset and VGOOD are asynchronous. Their release reaches
+# the flops through a synchroniser, so only a bound on the reset path is kept.
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports {en por_n vgood}]
+set_false_path -hold -from [get_ports {en por_n vgood}]
 
 # The outputs reach the analog blocks through buf_2 cells. A budget of a
 # fifth of the period keeps their paths timed.

@@ -7,13 +7,17 @@ module seq_powerup_tb;
   logic clk = 1'b0;
   logic en = 1'b1;
   logic por_n = 1'b1;
+  logic vgood = 1'b1;
   logic bias_en, ss_en, ss_done, ready;
   int failures = 0;
+  int held_edges = 0;      // gated clock edges while the power-on reset is low
   real t_release;
 
   bruma_seq dut (.*);
 
   always #10 clk = ~clk;
+
+  always @(posedge dut.gclk) if (!por_n) held_edges++;
 
   // READY up and the bias off: with the clock gated by READY, no edge ever
   // corrects this state unless a reset comes
@@ -40,6 +44,10 @@ module seq_powerup_tb;
     #100;
     if (ready !== 1'b0 || bias_en !== 1'b0) begin
       $display("FAIL: outputs not reset while the power-on reset is low");
+      failures++;
+    end
+    if (held_edges != 0) begin
+      $display("FAIL: %0d gated clock edges while the power-on reset is low", held_edges);
       failures++;
     end
     por_n = 1'b1;

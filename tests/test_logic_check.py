@@ -15,9 +15,14 @@ PERIOD = 20e-9
 EDGE = 1e-9
 
 # EN as in benches/logic.sp: (rise, fall) in us
-SCHEDULE = [(0.5, 9.0), (9.008, 17.5), (17.8, 18.4), (18.61, 27.1), (27.4, 30.9), (31.1, 39.6),
-            (39.91, 46.9), (47.1, 55.6), (55.9, 55.908)]
-END = 56.5e-6
+SCHEDULE = [(0.5, 9.0), (9.008, 18.9), (19.2, 19.8), (20.01, 28.5), (28.8, 32.3), (32.5, 42.56), (42.87, 49.86),
+            (50.06, 59.8), (60.1, 60.108)]
+# VGOOD as in benches/logic.sp: (fall, rise) in us
+VGOOD_LOW = [(16.9, 17.0), (19.9, 23.0), (40.4, 40.405), (40.44, 40.5), (40.507, 40.547), (40.607, 40.613),
+             (49.96, 57.9)]
+CHATTER = VGOOD_LOW[2:6]
+END = 60.7e-6
+RETURN_EDGES = 2 + 64 + 1            # VGOOD rise to READY, counted in clock edges
 
 
 def ramp(time, edges, start=0.0):
@@ -29,17 +34,38 @@ def ramp(time, edges, start=0.0):
     return np.interp(time, points, levels)
 
 
+def high_spans(lows, rise, fall):
+    """Spans of VGOOD high inside a wake, each with the start of the low pulse before it."""
+    spans, begin, low_start = [], rise, None
+    for low, high in lows:
+        if high <= rise or low >= fall:
+            continue
+        if low > begin:
+            spans.append((begin, low, low_start))
+        begin, low_start = max(high, rise), low
+    if begin < fall:
+        spans.append((begin, fall, low_start))
+    return spans
+
+
 def sequencer(schedule, counts=(0, 64, 320, 384), reset_delay=0.5e-9, gate=True, vout_error=None,
-              swap=None):
-    """Waveforms of an ideal sequencer and regulator under an EN schedule."""
+              swap=None, vgood_low=VGOOD_LOW, wait=RETURN_EDGES, clear_delay=0.5e-9, restart_below=0.0,
+              wait_from_fall=False, reopen=True, return_error=None):
+    """Waveforms of an ideal sequencer and regulator under an EN and a VGOOD schedule.
+
+    A clear_delay of None leaves READY high through VGOOD's low pulses, and a
+    low pulse shorter than restart_below leaves the VGOOD wait running.
+    """
     time = np.arange(0, END, 0.5e-9)
     windows = [(rise * 1e-6 + EDGE / 2, fall * 1e-6 + EDGE / 2) for rise, fall in schedule]
+    lows = [(low * 1e-6 + EDGE / 2, high * 1e-6 + EDGE / 2) for low, high in vgood_low]
     clock_rises = 5.5e-9 + PERIOD * np.arange(int(END / PERIOD) + 1)
 
     en = [(rise - EDGE / 2, 1) for rise, _ in windows] + [(fall - EDGE / 2, 0) for _, fall in windows]
+    vgood = [(low - EDGE / 2, 0) for low, _ in lows] + [(high - EDGE / 2, 1) for _, high in lows]
     clock = [(t - EDGE / 2, 1) for t in clock_rises] + [(t + PERIOD / 2 - EDGE / 2, 0) for t in clock_rises]
-    names = ["bias_en", "ss_en", "ss_done", "ready"]
-    outputs = {name: [] for name in names}
+    names = ["bias_en", "ss_en", "ss_done"]
+    outputs = {name: [] for name in names + ["ready"]}
     gclk = []
     vout = np.zeros_like(time)
 
@@ -56,29 +82,53 @@ def sequencer(schedule, counts=(0, 64, 320, 384), reset_delay=0.5e-9, gate=True,
             steps[swap[0]], steps[swap[1]] = steps[swap[1]], steps[swap[0]]
         for name, when in steps.items():
             outputs[name] += [(when, 1), (fall + reset_delay, 0)]
-        last = steps.get("ready", fall) if gate else fall
+
+        # READY after the count and the wait from each VGOOD rise
+        readies = []
+        waited = rise
+        for begin, stop, low_start in high_spans(lows, rise, fall):
+            if low_start is not None and begin - low_start >= restart_below:
+                waited = max(low_start, rise) if wait_from_fall else begin
+            first = next(k for k, edge in enumerate(edges + [np.inf]) if edge > waited)
+            here = next(k for k, edge in enumerate(edges + [np.inf]) if edge > begin)
+            index = max(first + wait - 1, counts[3] + 2, here)
+            if index < len(edges) and edges[index] < stop:
+                readies.append((edges[index], stop))
+        if clear_delay is None:
+            readies = [(when, fall + reset_delay) for when, _ in readies[:1]]
+        else:
+            readies = [(when, fall + reset_delay if stop == fall else stop + clear_delay) for when, stop in readies]
+        for when, cleared in readies:
+            outputs["ready"] += [(when, 1), (cleared, 0)]
+
         for when in edges:
-            if when <= last:
+            shut = any(up < when <= cleared for up, cleared in readies)
+            if readies and not reopen:
+                shut = when > readies[0][0]
+            if not (gate and shut):
                 gclk += [(when, 1), (when + PERIOD / 2, 0)]
+
         if "ss_en" in steps:
             rising = np.clip((time - steps["ss_en"]) / 4e-6, 0, 1)
             inside = (time >= steps["ss_en"]) & (time < fall)
             vout = np.where(inside, 1.40 * rising, vout)
-        if vout_error and n in vout_error and "ready" in steps:
-            near = (time >= steps["ready"] - 50e-9) & (time <= steps["ready"] + 50e-9)
-            vout = np.where(near, vout * (1 + vout_error[n] / 100), vout)
+        for k, (when, _) in enumerate(readies):
+            error = (vout_error or {}).get(n) if k == 0 else return_error
+            if error:
+                near = (time >= when - 50e-9) & (time <= when + 50e-9)
+                vout = np.where(near, vout * (1 + error / 100), vout)
 
-    waves = {"time": time, "en": VDD * ramp(time, en), "clk": VDD * ramp(time, clock),
-             "gclk": VDD * ramp(time, gclk), "vout": vout}
-    for name in names:
+    waves = {"time": time, "en": VDD * ramp(time, en), "vgood": VDD * ramp(time, vgood, start=1.0),
+             "clk": VDD * ramp(time, clock), "gclk": VDD * ramp(time, gclk), "vout": vout}
+    for name in names + ["ready"]:
         waves[name] = VDD * ramp(time, outputs[name])
     return waves
 
 
-def write(path, waves):
-    columns = [name.removeprefix("v(").removesuffix(")") for name in logic_check.COLUMNS]
+def write(path, waves, header=logic_check.COLUMNS):
+    columns = [name.removeprefix("v(").removesuffix(")") for name in header]
     with open(path, "w") as handle:
-        handle.write(" ".join(logic_check.COLUMNS) + "\n")
+        handle.write(" ".join(header) + "\n")
         np.savetxt(handle, np.column_stack([waves[name] for name in columns]), fmt="%.9e")
 
 
@@ -129,7 +179,7 @@ def test_synchronous_reset_fails():
 
 
 def test_missing_settle_drop_fails():
-    schedule = [window for window in SCHEDULE if window[0] != 39.91]
+    schedule = [window for window in SCHEDULE if window[0] != 42.87]
     failures, _ = check(sequencer(schedule), VDD)
     assert failures == ["no EN drop in the settle followed by a full wake"]
 
@@ -165,5 +215,95 @@ def test_command_exits_non_zero_on_a_garbled_file(monkeypatch, capsys):
 @pytest.mark.parametrize("schedule", [[(0.5, 9.0), (9.312, 17.8)], [(0.512, 9.0), (9.3, 17.8)]])
 def test_worst_ready_time_in_either_order(schedule):
     # EN rising at 500 ns waits 5 ns for its first edge, at 512 ns it gets one at once
-    _, timing = check(sequencer(schedule), VDD)
+    _, timing = check(sequencer(schedule, vgood_low=[]), VDD)
     assert timing["ready_us"] == pytest.approx(7.725, abs=0.001)
+
+
+# VGOOD
+
+def test_clean_vgood_returns_at_the_hand_timing():
+    # Last chatter rise at 40613.5 ns, next edge 40625.5 ns, READY on the 67th edge at 41945.5 ns
+    failures, timing = check(sequencer(SCHEDULE), VDD)
+    assert failures == []
+    assert timing["vgood_ready_clocks"] == pytest.approx(66.625, abs=0.001)
+
+
+def test_ready_left_high_while_vgood_is_low_fails():
+    failures, _ = check(sequencer(SCHEDULE, clear_delay=None), VDD)
+    assert "READY still high 5 ns after VGOOD fell at 16.900 us" in failures
+    assert "READY still high 5 ns after VGOOD fell at 40.401 us" in failures
+    assert "READY high while VGOOD was low from 16.900 us" in failures
+
+
+def test_ready_without_the_resynchronisation_wait_fails():
+    failures, _ = check(sequencer(SCHEDULE, wait=1), VDD)
+    assert "wake 2 at 9.008 us: READY 0.27 clocks after VGOOD rose at 17.001 us, expected 66" in failures
+    assert "wake 6 at 32.500 us: READY rose once after VGOOD rose at 40.405 us, expected never" in failures
+
+
+@pytest.mark.parametrize("settle", [32, 65, 128])
+def test_wrong_wait_count_fails(settle):
+    failures, _ = check(sequencer(SCHEDULE, wait=2 + settle + 1), VDD)
+    assert any("after VGOOD rose at 57.901 us" in failure for failure in failures)
+    assert any("after VGOOD rose at 17.001 us" in failure for failure in failures)
+
+
+def test_wait_timed_from_the_falling_edge_fails():
+    failures, _ = check(sequencer(SCHEDULE, wait_from_fall=True), VDD)
+    assert "wake 2 at 9.008 us: READY 61.27 clocks after VGOOD rose at 17.001 us, expected 66" in failures
+    assert "wake 8 at 50.060 us: READY 0.27 clocks after VGOOD rose at 57.901 us, expected 66" in failures
+
+
+def test_pulse_shorter_than_a_clock_that_does_not_restart_the_wait_fails():
+    failures, _ = check(sequencer(SCHEDULE, restart_below=PERIOD), VDD)
+    assert failures == ["wake 6 at 32.500 us: READY rose once after VGOOD rose at 40.405 us, expected never",
+                        "wake 6 at 32.500 us: READY 63.62 clocks after VGOOD rose at 40.614 us, expected 66"]
+
+
+def test_gate_left_shut_after_vgood_clears_ready_fails():
+    failures, _ = check(sequencer(SCHEDULE, reopen=False), VDD)
+    assert failures == ["wake 2 at 9.008 us: 0 gated clock edges for 72 clock edges while READY was low from 16.900 us",
+                        "wake 6 at 32.500 us: 0 gated clock edges for 78 clock edges while READY was low from 40.401 us"]
+
+
+def test_output_off_by_two_percent_at_the_return_fails():
+    failures, timing = check(sequencer(SCHEDULE, return_error=-2.0), VDD)
+    assert len(failures) == 2 and all("2.000% from its settled value" in failure for failure in failures)
+    assert timing["ready_error_pct"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_vgood_stuck_high_fails_each_vgood_case():
+    failures, _ = check(sequencer(SCHEDULE, vgood_low=[]), VDD)
+    assert failures == list(logic_check.VGOOD_CASES.values())
+
+
+@pytest.mark.parametrize("case, removed", [("drop", VGOOD_LOW[:1]), ("soft-start", VGOOD_LOW[1:2]),
+                                           ("chatter", CHATTER), ("late", VGOOD_LOW[-1:])])
+def test_each_vgood_case_is_covered(case, removed):
+    failures, _ = check(sequencer(SCHEDULE, vgood_low=[low for low in VGOOD_LOW if low not in removed]), VDD)
+    assert failures == [logic_check.VGOOD_CASES[case]]
+
+
+@pytest.mark.parametrize("change", [{(16.9, 17.0): (16.9, 17.008)}, {(40.607, 40.613): (40.602, 40.608)}])
+def test_worst_vgood_return_in_either_order(change):
+    # The drop or the last chatter pulse moved to rise 3 ns after a clock edge instead of 15 or 8
+    lows = [change.get(low, low) for low in VGOOD_LOW]
+    failures, timing = check(sequencer(SCHEDULE, vgood_low=lows), VDD)
+    assert failures == []
+    assert timing["vgood_ready_clocks"] == pytest.approx(66.875, abs=0.001)
+
+
+def test_missing_vgood_column_fails(tmp_path):
+    path = tmp_path / "logic.dat"
+    write(path, sequencer(SCHEDULE), header=[name for name in logic_check.COLUMNS if name != "v(vgood)"])
+    with pytest.raises(WaveError):
+        read_waves(path)
+
+
+def test_garbled_vgood_column_fails(tmp_path):
+    path = tmp_path / "logic.dat"
+    waves = sequencer(SCHEDULE)
+    waves["vgood"][1000] = np.nan
+    write(path, waves)
+    with pytest.raises(WaveError):
+        read_waves(path)

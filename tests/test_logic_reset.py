@@ -17,7 +17,7 @@ def reset_test(tmp_path, design, status=0):
 def test_sequencer_has_no_unknown_output(tmp_path):
     found, output = reset_test(tmp_path, ROOT / "rtl/bruma_seq.sv")
     assert found == ["0"], output
-    assert "404 samples" in output
+    assert "481 samples" in output
 
 
 def variant(tmp_path, old, new):
@@ -37,7 +37,14 @@ def test_output_left_out_of_the_reset_is_counted(tmp_path):
 
 
 def test_ready_that_never_rises_gives_no_figure(tmp_path):
-    design = variant(tmp_path, "ready <= count >= COUNT_BITS'(READY_AT);", "ready <= 1'b0;")
+    design = variant(tmp_path, "ready <= settled && count >= COUNT_BITS'(READY_AT);", "ready <= 1'b0;")
     found, output = reset_test(tmp_path, design, status=1)
     assert found == [], output
     assert "READY never rose" in output
+
+
+def test_ready_that_ignores_vgood_is_named(tmp_path):
+    design = variant(tmp_path, "assign good_rst_n = arst_n & vgood;", "assign good_rst_n = arst_n;")
+    found, output = reset_test(tmp_path, design)
+    assert found == ["0"], output
+    assert "READY still high with VGOOD low" in output

@@ -13,7 +13,8 @@ SCRIPT = ROOT / "doc" / "plot_curves.py"
 CASES = Path(__file__).parent / "cases"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 FREQ = np.logspace(0, 9, 361)
-PNGS = ["bruma_loop_gain.png", "bruma_psrr.png", "bruma_noise.png", "bruma_load_step.png", "bruma_wake.png"]
+PNGS = ["bruma_loop_gain.png", "bruma_psrr.png", "bruma_noise.png", "bruma_load_step.png", "bruma_wake.png",
+        "bruma_brownout.png"]
 
 
 def load_script():
@@ -83,6 +84,11 @@ def make_run(run, psrr_10k=None):
     ready = np.where(time > 8.7e-6, 1.8, 0.0)
     vout = np.clip((time - 2e-6) / 2e-6, 0, 1) * 1.4
     write_wrdata(point(run, "wake", "tt_cload_100p_iload_5m") / "wake.dat", time, [vout, enable, ready], False)
+    time = np.linspace(0, 58e-6, 5801)
+    vin = np.where((time > 12e-6) & (time < 32e-6), 1.45, 1.8)
+    ready = np.where((time > 8.7e-6) & ((time < 12e-6) | (time > 34e-6)), 1.8, 0.0)
+    write_wrdata(point(run, "brownout", "tt_cload_100p_iload_5m") / "brownout.dat", time,
+                 [vin, np.full_like(time, 1.4), ready], False)
     return run
 
 
@@ -108,8 +114,9 @@ def test_curves_are_drawn(tmp_path):
 def test_wake_from_another_run(tmp_path):
     run = make_run(tmp_path / "run")
     wake = tmp_path / "wake"
-    shutil.copytree(run / "spec" / "wake", wake / "spec" / "wake")
-    (run / "spec" / "wake" / "tt_cload_100p_iload_5m" / "wake.dat").unlink()
+    for bench in ("wake", "brownout"):
+        shutil.copytree(run / "spec" / bench, wake / "spec" / bench)
+        shutil.rmtree(run / "spec" / bench)
     result = draw(run, tmp_path / "png", "--wake", str(wake))
     assert result.returncode == 0, result.stderr
     assert f"wake-up from {wake}" in result.stdout
