@@ -234,10 +234,37 @@ def plot_wake(run, out):
     _save(figure, out / "bruma_wake.png", run)
 
 
+# BROWNOUT AND LINE
+
+def plot_brownout(run, out):
+    folder = run.point("brownout", "tt", cload="100p", iload="5m")
+    time, (vin, vout, ready) = read_wrdata(folder / "brownout.dat", 3, False)
+    figure, (vin_axis, vout_axis, ready_axis) = plt.subplots(
+        3, 1, sharex=True, figsize=SIZE, gridspec_kw={"height_ratios": [2, 3, 1]})
+    time_us = time * 1e6
+    vin_axis.plot(time_us, vin, color="black", lw=1.1)
+    vin_axis.set_ylabel("VIN (V)")
+    vout_axis.plot(time_us, vout, color="tab:green", lw=1.3)
+    vout_axis.set_ylabel("VOUT (V)")
+    vout_axis.set_ylim(1.30, 1.50)
+    ready_axis.plot(time_us, ready, color="tab:purple", lw=1.1)
+    ready_axis.set_ylabel("READY (V)")
+    ready_axis.set_xlabel("Time (us)")
+    ready_axis.set_xlim(time_us[0], time_us[-1])
+    high = round(float(vin.max()), 2)
+    ready_axis.set_ylim(-0.2 * high, 1.25 * high)
+    ready_axis.set_yticks([0, high])
+    for axis in (vin_axis, vout_axis, ready_axis):
+        axis.grid(True, alpha=0.5)
+    _title(figure, "Wake-up, brownout to 1.45 V and line steps, tt, 5 mA, 100 pF", run)
+    figure.tight_layout()
+    _save(figure, out / "bruma_brownout.png", run)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="Draws the datasheet curves from a signoff run folder.")
     parser.add_argument("run", type=Path, help="folder left by signoff run signoff/bruma.toml")
-    parser.add_argument("--wake", type=Path, help="run folder of the wake bench, if not the first")
+    parser.add_argument("--wake", type=Path, help="run folder of the wake and brownout benches, if not the first")
     parser.add_argument("--out", type=Path, default=Path(__file__).resolve().parent, help="folder for the PNGs")
     parser.add_argument("--label", help="the run's name in the titles, such as the CI run it comes from")
     arguments = parser.parse_args(argv[1:])
@@ -254,6 +281,7 @@ def main(argv):
         plot_noise(run, arguments.out)
         plot_step(run, arguments.out)
         plot_wake(wake_run, arguments.out)
+        plot_brownout(wake_run, arguments.out)
     except MeasureError as error:
         print(f"plot_curves: {error}", file=sys.stderr)
         return 1
