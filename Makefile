@@ -72,7 +72,7 @@ signoff: setup all
 # The VIN ramp and the line step on the regulator model, outside CI. Each
 # record runs at its corners two at a time, and the printed figures and the
 # start and end of each run are kept in build/records.log.
-RECORD_RUNS = "ramp --corner tt,ss_hot,ff_hot" "line --corner tt,ss_cold,ss_hot,ff_hot"
+RECORD_RUNS = "record_ramp --corner tt,ss_hot,ff_hot" "record_line --corner tt,ss_cold,ss_hot,ff_hot"
 
 .PHONY: records
 records: setup all
