@@ -4,7 +4,9 @@ BRUMA capless LDO
 BRUMA is a capless low-dropout regulator hard macro on SKY130. It gives a quiet 1.40 V at 0.1 to
 5 mA to the clock-and-data-recovery VCO of an optical-link receiver, from a 1.65 to 1.98 V input,
 with 0 to 100 pF and no external capacitor on its output. Between bursts it powers down, and a
-wake-up sequencer clocked at 50 MHz brings it back with READY in under 8 us.
+wake-up sequencer clocked at 50 MHz brings it back with READY in under 8 us. READY also watches
+the supply: it falls at once when VIN sags below 1.55 V and returns once VIN is back above
+1.60 V.
 
 The loop is a two-stage Miller amplifier. A PMOS-input folded-cascode error amplifier drives the
 gate of a pfet_01v8 pass device. Cc (7 pF cap_mim_m3_1) in series with the nulling resistor Rz
@@ -34,11 +36,13 @@ Block diagram
    VIN --> bruma_src (Cs) --FOLDN--------------+   |
    FB, VREF_SS, VOUT --> bruma_boost --mirror gate-+
    bruma_bias --> bias currents of bruma_ea, bruma_src and the bleed
-   VIN --> bruma_por --POR_N--+
-   EN, CLK --> AND ----------+--> bruma_seq --> buffers --> BIAS_EN, SS_EN, SS_DONE, READY
+   VIN --> bruma_por --POR_N------+
+   VIN, VREF, EN --> bruma_uvlo --VGOOD--+
+   EN, CLK --> AND ---------------+--> bruma_seq --> buffers --> BIAS_EN, SS_EN, SS_DONE, READY
 
-bruma_bias, bruma_ea, bruma_src, bruma_boost and bruma_comp form the drawn core. bruma_pass, bruma_pwr and bruma_por are
-transistor-level schematics, and bruma_seq is synthesisable SystemVerilog.
+bruma_bias, bruma_ea, bruma_src, bruma_boost and bruma_comp form the drawn core. bruma_pass,
+bruma_pwr, bruma_por and bruma_uvlo are transistor-level schematics, and bruma_seq is
+synthesisable SystemVerilog.
 
 Pins
 ----
@@ -66,11 +70,12 @@ Pins
      - 50 MHz, 0 to VIN. Gated by EN at the pin
    * - EN
      - digital input
-     - High runs the regulator, low powers it down. Asynchronous. Hold EN low until VIN is
-       above 1.65 V (see Open items)
+     - High runs the regulator, low powers it down. Asynchronous. May be tied to VIN. It
+       also biases the VIN-good comparator
    * - READY
      - digital output
-     - High once the output is within 1% of its settled value
+     - High once the wake-up has ended and VIN is good, with the output within 1% of its
+       settled value. VREF must be valid for READY to mean anything
 
 Operating conditions
 --------------------
@@ -322,6 +327,178 @@ that time, over both wakes of the wake bench, to 50 mV. On the extraction it is 
 VIN and the pass device leaks about 2 uA into the load) and at most 4.4 mV at the other corners
 (wake runs of the figure runs). The load must still not rely on VOUT until READY is high.
 
+VIN-good comparator and READY
+-----------------------------
+
+bruma_uvlo compares VIN with VREF through a string of 32 equal res_high_po units. Its
+continuous-time comparator reads the tap 14 units up, so VGOOD rises at 32/14 of 0.70 V,
+1.600 V. While VGOOD is high a PMOS shorts the top unit, the tap becomes 14/31 of VIN, and VGOOD
+falls at 1.550 V. The thresholds are ratios of equal units, so they hold over the corners, and
+the comparator's input on VREF is a gate alone. EN biases the comparator through 1 MOhm and
+switches the divider, so it runs while the sequencer is held in reset and draws nothing in
+power-down. Below its threshold the tap is under VREF, so a starved comparator still reads not
+good.
+
+The figures below come from the uvlo bench (``signoff sim signoff/bruma.toml uvlo`` on commit
+e99b946, schematic of bruma_uvlo), which ramps VIN at 0.25 mV/us through the thresholds, sweeps
+it from 0.8 to 1.5 V in DC and on a ramp from 0 V with EN tied to VIN, and loads VGOOD with a
+kit buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Rising threshold (V)
+     - 1.56 to 1.64
+     - 1.6003
+     - 1.6004
+     - 1.6002
+     - 1.5999
+   * - Falling threshold (V)
+     - 1.48 to 1.60
+     - 1.5500
+     - 1.5506
+     - 1.5498
+     - 1.5500
+   * - Hysteresis (mV)
+     - at least 20
+     - 50.2
+     - 49.9
+     - 50.4
+     - 49.9
+   * - VIN points from 0.8 to 1.5 V that read good
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Current from VIN and EN, EN high (uA)
+     - at most 5 (plan)
+     - 2.60
+     - 2.09
+     - 2.06
+     - 3.27
+   * - Current from VIN and EN, EN low (nA)
+     -
+     - 0.03
+     - 0.02
+     - 0.12
+     - 0.15
+
+Over 30 mismatch samples at tt the rising threshold has a mean of 1.6001 V and a sigma of
+4.43 mV, so its mean less and plus three sigma lie at 1.5867 and 1.6135 V, inside 1.56 to
+1.64 V.
+
+READY is the sequencer's count and VGOOD. VGOOD low clears READY at once, with no clock, because
+the gate stops the clock while READY is high. The gate then opens, and VGOOD's return passes
+two synchroniser stages and a wait of 64 clocks before READY rises again (66.7 clocks in the logic
+bench of commit e99b946, RTL against the model). Any VGOOD low pulse restarts that wait, so
+chatter at the threshold gives one clean rise.
+
+A sag lowers READY only. The bias, the soft-start and the loop keep running, so the output rides
+a brownout as far as its dropout allows, and READY returns soon after VIN does. A restarted wake
+would cut the VCO's supply for the whole sag and take over 8 us to give READY back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Condition
+     - Regulator
+     - READY
+   * - Power-down
+     - EN low, or VIN below the power-on reset's release
+     - off: bias off, PG at VIN, VOUT pulled down, VREF_SS discharged, comparator off
+     - low
+   * - Waking
+     - EN high, the sequencer counting
+     - bias, then soft-start, then bypass
+     - low
+   * - Regulating
+     - count ended and VGOOD high
+     - on
+     - high
+   * - VIN low
+     - VGOOD low (VIN under 1.55 V), until 66 clocks after VIN is back above 1.60 V
+     - on, in dropout once VIN is under about 1.44 V at 5 mA
+     - low
+
+The brownout deck wakes the macro at 5 mA and 100 pF, then takes VIN from the corner's supply to
+1.45 V and back with 1 us edges, 20 us low, then runs the line step from 1.65 to 1.98 V and back
+in 1 us and 10 us of 1 MHz ripple of 50 mV peak to peak on 1.65 V. The ramp deck ramps VIN from
+0 to the corner's supply in 100 us with EN tied to VIN, at 5 mA and 100 pF. Figures from
+``signoff sim`` of both decks at every corner on commit d572096 (extraction):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - READY low after VIN passes 1.55 V (us)
+     - at most 2
+     - 0.43
+     - 0.56
+     - 0.56
+     - 0.35
+   * - READY high again after VIN starts its return (us)
+     - at most 10
+     - 2.37
+     - 2.99
+     - 3.25
+     - 2.17
+   * - Output error when READY rises again (%)
+     - at most 1
+     - 0.035
+     - 0.013
+     - 0.009
+     - 0.061
+   * - Highest output, brownout and return (V)
+     - at most 1.47
+     - 1.4444
+     - 1.4364
+     - 1.4419
+     - 1.4486
+   * - Falls of READY in the line cases
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Output error when READY rises on the 100 us ramp (%)
+     - at most 1
+     - 0.012
+     - 0.0004
+     - 0.0006
+     - 0.0026
+   * - Highest output on the 100 us ramp (V)
+     - at most 1.47
+     - 1.4000
+     - 1.3999
+     - 1.4008
+     - 1.4025
+
+The highest output in the brownout comes on VIN's return, where the pass device leaves dropout
+and its gate must slew up by the size of the step. With no load capacitance the peak is the same
+within 0.1 mV at tt and ff_hot (runs of the brownout deck at 0 pF). On the 100 us ramp the
+power-on reset releases late, near 1.62 V at tt and after the ramp's end at ss_cold, so READY
+follows the wake's count there. READY rises at 98.7, 120.8, 101.5 and 85.2 us from the ramp's
+start at tt, ss_cold, ss_hot and ff_hot. On a slower ramp the count ends first and READY waits
+for VGOOD (doc/long_records.rst).
+
+.. figure:: bruma_brownout.png
+
+   Wake-up at 1 us, brownout to 1.45 V from 11 to 33 us, and the line cases from 38 us, tt, 5 mA,
+   100 pF.
+
 Verilog-A model
 ---------------
 
@@ -405,15 +582,24 @@ than over them.
    * - Power-on reset
      - about 1,600
      - 36 by 36 um delay MIM and inverters
+   * - VIN-good comparator
+     - about 3,200
+     - 52 res_high_po strips of 0.35 by 50 um at about 1 um pitch, and 24 small transistors
    * - Sequencer
-     - 2,572
-     - the flow's die, 50.7 by 50.7 um, with 72 cells (931 um2) at 30% utilisation
+     - 4,046
+     - the flow's die, 63.6 by 63.6 um, with 105 cells (1,490 um2), from ``make flow`` on the
+       RTL with VGOOD
    * - Spacing between the blocks
-     - about 4,600
+     - about 5,100
      - 10% of the total
    * - Macro
-     - about 46,000
+     - about 51,400
      -
+
+The sequencer's new VGOOD path took its die from 50.7 to 63.6 um on a side, and with the
+comparator the estimate is above 50,000 um2. The flow's utilisation of 30% and the comparator's
+1 MOhm bias resistor (20 of its 52 strips) are the places where area can be won back when the
+macro is assembled.
 
 Curves
 ------
@@ -451,8 +637,5 @@ injection's phase and the loop's own rejection meet, and the model's one-pole in
 Open items
 ----------
 
-- **Slow VIN ramps.** The power-on reset releases at VIN of 1.10 to 1.35 V on a 1 ms ramp. With
-  EN tied high the sequencer then runs its normal schedule, and READY rises while the pass device
-  is still in dropout, with the output 4.2% (tt) to 22.7% (ff_hot) low (long ramp record on the
-  model, doc/long_records.rst). Until this is mended, EN must be held low until VIN is above
-  1.65 V. The pending row por_slow_ramp keeps it open.
+The digitally trimmed output for a second supply rail, which the specification names as later
+work, is not built. signoff/pending lists it as trimmed_rail.

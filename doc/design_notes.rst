@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each note is a failure met while the first cut or the second revision was designed, with its
-cause and the fix. Figures of the first cut come from block benches on the schematic, at the
+Each note is a failure met while the first cut, the second revision or the VIN-good READY was
+designed, with its cause and the fix. Figures of the first cut come from block benches on the schematic, at the
 corner named. Figures of the second revision name their source (schematic or extracted core)
 and come from `signoff sim` runs of one bench at the corner named, on the commits of this
 revision.
@@ -273,4 +273,45 @@ The cause of either is not traced.
 - The amplifier's tail fault (half its units) no longer fails psrr_10k: the cancellation holds
   PSRR at 10 kHz at 55 to 56 dB with half the tail. It now fails the noise row (82 uVrms at
   ss_hot).
+
+READY that watches the supply
+-----------------------------
+
+bruma_uvlo compares 14/32 of VIN with VREF, so VGOOD rises at 1.600 V, and shorts the top
+divider unit while VGOOD is high, so it falls at 1.550 V. The sequencer clears READY at once when
+VGOOD falls and raises it again 2 + 64 clocks after VGOOD returns. Figures below are from
+``signoff sim`` runs of one bench while the parts were designed, on the schematic of bruma_uvlo
+with the extracted core where the bench holds the regulator.
+
+**Input pair too small.** The first pair (nfet_01v8_lvt, W = 5 um, L = 2 um) with a
+pfet_01v8_lvt mirror of W = 1 um, L = 4 um gave a rising threshold with 8.85 mV of sigma over
+30 mismatch samples at tt, so its mean plus and minus 3 sigma spanned 1.572 to 1.626 V. An
+offset at the tap moves VIN's threshold by 32/14 times. Both sides were doubled (pair 10/4, load
+2/8), which gives 4.46 mV.
+
+**Slow second stage.** With the second stage sized like the load (W = 2 um, L = 8 um) its gate
+capacitance slowed the first stage, and the rising threshold read about 4 mV late on a
+0.5 mV/us ramp at tt. The second-stage devices are now W = 1 um, L = 4 um at the same W/L, and
+the block bench ramps at 0.25 mV/us through the thresholds, which moves each one by at most
+0.7 mV against a ramp eight times slower.
+
+**Block bench.** Ramp times declared with ``.csparam`` alone are not seen by the netlist, and
+ngspice stopped on an undefined parameter, so they are ``.param`` with ``.csparam`` copies for
+the control block. After ``linearize`` the transient's vectors belong to another plot, and the
+counts of false good points disappeared. The deck now reads them by plot name.
+
+**Reset test with no figure.** With the synchronous-clear fault applied, the first version of the
+reset test stopped on ``$fatal`` once READY stayed high after VGOOD fell, so the logic bench
+exited before its failures were read, and the fault gave no figure. The reset test now logs that
+case and goes on counting unknowns, and the fault fails logic_bench with 15 failures.
+
+**Test cases without the new column.** tests/cases/logic_garbled.dat and logic_no_gclk.dat had no
+VGOOD column, so their tests failed on the header instead of the garbled row and the missing
+clock they hold. The column was added.
+
+**Power-on reset on the 100 us ramp.** On a 1 ms ramp bruma_por releases at 1.10 to 1.35 V,
+but on the 100 us ramp its delay capacitor lags VIN, and it released at 1.62 V at tt. At ss_cold
+it released after VIN had reached 1.65 V, and READY rose at 120.8 us, 20 us after the ramp's end.
+The deck first ended at 106 us, before that READY, and then at 125 us, 4 us after it. It now
+holds VIN until 135 us.
 

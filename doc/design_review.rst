@@ -4,9 +4,9 @@ Plan review
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
 concrete cases by hand and ran no simulation. A second reading of the plan added cases C1 to
 C3. The plan for the drawn core, the model and the logic had its own review, whose findings
-are D1 to D5, and the plan of the second revision another, whose findings are E1 to E5. The
-table keeps each finding in our own terms, with the run or test that covers
-it now.
+are D1 to D5, and the plan of the second revision another, whose findings are E1 to E5, with
+Em1 to Em4 for its minor findings on the VIN-good comparator. The table keeps each finding in
+our own terms, with the run or test that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -184,12 +184,46 @@ it now.
      - serious
      - VGOOD low clears READY asynchronously, only its release is synchronised, and the gate
        opens whenever READY is low.
-     - Not built yet. It belongs to the VIN-good comparator and its brownout rows, which come
-       after this revision (pending row por_slow_ramp).
+     - logic_bench row: the logic bench drops VGOOD for 100 ns after READY, makes it chatter
+       with pulses of 5 to 60 ns, and holds it low at EN, and benches/logic_check.py checks
+       that READY falls within a few ns and returns 66 clocks after the last VGOOD rise. The
+       fault vgood_clear_synchronous (READY cleared on a clock edge alone) fails that row.
+       logic_reset row with VGOOD unknown at start. brownout_fall and brownout_return rows on
+       the whole macro at every corner.
    * - E5
      - The whole-macro ramp, brownout and line benches would overrun CI.
      - minor
      - One deck that wakes once per corner for brownout and line, the clock gated while the
        sequencer is held, and each deck's run time entered before it lands.
-     - Not built yet, with the VIN-good comparator. benches/run_times.rst keeps each
-       bench's time.
+     - benches/brownout.sp wakes once at 5 mA and 100 pF and runs the brownout and the line
+       cases in one 58 us transient. The clock gate shuts while the sequencer is held in reset
+       (tests/seq_powerup_tb.sv fails a clock that runs with the power-on reset low).
+       benches/run_times.rst keeps each bench's time and the clean-clone CI's total.
+   * - Em1
+     - The falling threshold must trip on the 1.45 V brownout and stay clear of ripple at
+       1.65 V.
+     - minor
+     - Falling threshold 1.48 to 1.60 V, hysteresis of at least 20 mV, and a line case with
+       50 mV peak to peak of 1 MHz ripple at 1.65 V.
+     - uvlo_fall and uvlo_hysteresis rows (bruma_uvlo falls at 1.550 V, 50 mV below its rise)
+       and line_ready_drops at every corner.
+   * - Em2
+     - A comparator starved at VIN of 1.1 to 1.5 V could read good.
+     - minor
+     - VGOOD must be low for every VIN from 0.8 to 1.5 V. Below its threshold the tap is under
+       VREF, so even a starved tail steers VGOOD low.
+     - uvlo_low row: a DC sweep and a transient ramp from 0 V with EN tied to VIN, counting
+       every 10 mV from 0.8 to 1.5 V.
+   * - Em3
+     - A clocked comparator's kickback would reach the amplifier through VREF's source
+       impedance and the bypass.
+     - minor
+     - A continuous-time comparator, whose input on VREF is a gate alone.
+     - cells/bruma_uvlo.spice has no clock. The wake, brownout and line benches run it beside
+       the regulator on the same VREF.
+   * - Em4
+     - With VREF absent VGOOD reads good.
+     - minor
+     - None in the circuit. The datasheet and the README state that VREF must be valid for
+       READY to mean anything.
+     - Not simulated.

@@ -6,6 +6,8 @@ The loop is a two-stage Miller amplifier. A PMOS-input folded-cascode error ampl
 
 Above the loop's crossover Cc holds PG to the quiet output, so supply ripple would appear whole as the pass device's Vsg. A sense capacitor Cs from VIN injects into the folding node FOLDN the current that PG needs to follow VIN, and the amplifier's NMOS cascode carries it into PG. A slew boost pulls PG up when the output rises about 28 mV above its set point after a load release, and the amplifier's cascodes wait for SS_EN, so the gate pull-up owns PG while the bias starts.
 
+READY means that the output is good. It is the sequencer's count and VGOOD, the output of bruma_uvlo, a continuous-time comparator of a res_high_po divider of VIN against VREF that reads good above 1.60 V and not good below 1.55 V. A sag of VIN lowers READY at once and leaves the regulator running, and READY returns 66 clocks after VIN does.
+
 ```
  VREF --> bruma_pwr --VREF_SS--> INN -+
                                       +-- bruma_ea --PG--+--> bruma_pass --+--> VOUT
@@ -13,8 +15,9 @@ Above the loop's crossover Cc holds PG to the quiet output, so supply ripple wou
  VIN --> bruma_src (Cs) --FOLDN--------------+   |
  FB, VREF_SS, VOUT --> bruma_boost --mirror gate-+
  bruma_bias --> bias currents of bruma_ea, bruma_src and the bleed
- VIN --> bruma_por --POR_N--+
- EN, CLK --> AND ----------+--> bruma_seq --> buffers --> BIAS_EN, SS_EN, SS_DONE, READY
+ VIN --> bruma_por --POR_N------+
+ VIN, VREF, EN --> bruma_uvlo --VGOOD--+
+ EN, CLK --> AND ---------------+--> bruma_seq --> buffers --> BIAS_EN, SS_EN, SS_DONE, READY
 ```
 
 | Cell | Contents |
@@ -27,6 +30,7 @@ Above the loop's crossover Cc holds PG to the quiet output, so supply ripple wou
 | cells/bruma_pass.spice | Pass device, 1:1 divider with a feedforward MIM, 18 of the 20 uA bleed |
 | cells/bruma_pwr.spice | Gate pull-up, VOUT pull-down, soft-start with its series switch, bypass and discharge |
 | cells/bruma_por.spice | VIN power-on reset |
+| cells/bruma_uvlo.spice | VIN-good comparator: a 32-unit res_high_po divider of VIN against VREF, hysteresis by a shorted divider unit, biased from EN |
 | cells/bruma_core.spice | Bias, error amplifier, injector, boost and compensation (the drawn core) |
 | cells/bruma_ldo.spice | The analog regulator |
 | cells/bruma.spice | The macro: regulator, power-on reset, clock gate, sequencer and its output buffers |
@@ -62,13 +66,13 @@ The datasheet, doc/datasheet.rst, gives every figure with its corner, its source
 | Output after a sequenced wake-up | 1.372 to 1.428 V | 1.3999 to 1.4007 V | every corner | 1.3998 to 1.4005 V |
 | Bias start-up to within 5% | at most 1 us | 0.69 us | ss_hot | 0.67 us |
 | Core alone, bias start-up to within 5% (core_start) | at most 1 us | 0.69 us | ss_hot | 0.66 us |
-| Quiescent current, no load, tt, from VIN, EN and VREF | at most 120 uA | 90.1 uA | tt | 79.4 uA (VIN alone) |
-| Power-down current, ff_hot (stretch) | at most 1 uA | 0.39 uA, of which 0.38 uA is the Liberty estimate of the sequencer | ff_hot | 0.39 uA |
+| Quiescent current, no load, tt, from VIN, EN and VREF | at most 120 uA | 92.7 uA with the VIN-good comparator (run on e99b946; 90.1 uA without it) | tt | 79.4 uA (VIN alone) |
+| Power-down current, ff_hot (stretch) | at most 1 uA | 0.60 uA, of which 0.59 uA is the Liberty estimate of the sequencer with VGOOD (run on e99b946) | ff_hot | 0.39 uA |
 | Model against transistors, PSRR at 10 kHz (model_psrr) | at most 3 dB | 1.16 dB (model and extraction) | ss_hot | 0.036 dB |
-| Sequencer bench around the model, failed checks | 0 | 0 (RTL and model) | tt | 0 |
-| Reset test in Icarus, unknown outputs | 0 | 0 (RTL) | | 0 |
-| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7.7 ns and 0.15 ns (routed by the stock flow, CI run on 08e368b) | slow, fast | same |
-| Sequencer routing and design-rule violations | 0 | 0 (routed by the stock flow, CI run on 08e368b) | | same |
+| Sequencer bench around the model, failed checks | 0 | 0 (RTL with VGOOD and model, run on e99b946) | tt | 0 |
+| Reset test in Icarus, unknown outputs | 0 | 0 (RTL with VGOOD unknown at start, run on e99b946) | | 0 |
+| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7.69 ns and 0.15 ns (routed by the stock flow, `make flow` on the RTL with VGOOD) | slow, fast | 7.7 ns and 0.15 ns |
+| Sequencer routing and design-rule violations | 0 | 0 (routed by the stock flow, `make flow` on the RTL with VGOOD) | | 0 |
 
 Rows of the project's own, from the same runs:
 
@@ -82,7 +86,24 @@ Rows of the project's own, from the same runs:
 | Output after a 10 us VIN ramp with EN tied to VIN (por_wake) | 1.372 to 1.428 V | 1.4003 to 1.4007 V | every corner |
 | Output error when READY rises after that ramp (por_wake_ready_error) | at most 1% | 0.010% | ss_hot |
 
-The cancellation costs 12 uA of quiescent current and about 5 uVrms of noise at ss_hot (its sense bias units; Cs itself adds none), and the extra pole on FOLDN and the boost's input cost about 8 degrees of phase margin at ff_hot. After a load release with 100 pF the boost pulls the output down to 1.349 V for about 0.2 us at ff_hot. The extraction slows the bias start-up through the wiring on the beta multiplier's gates (doc/design_notes.rst). Five planted faults (tests/faults/) are run by `signoff run`: Cc at a tenth of its side fails pm, Cs at a tenth of its side fails psrr_1m_held, the amplifier's tail with half its units fails noise, a swapped pair unit fails the core's LVS, and READY at the soft-start count fails the sequencer bench. Each was checked on its own row with `signoff sim` on the extraction at one corner, the patch applied to a copy of commit 2ee27fd (Cc: pm at tt, -14.8 deg; Cs: 7.0 dB at tt; tail: 82.5 uVrms at ss_hot), or, for the LVS and logic faults, in the earlier CI runs.
+Rows of the VIN-good READY, from `signoff sim` runs of one bench at every corner: the uvlo bench on commit e99b946 (schematic of bruma_uvlo), and the ramp and brownout decks on commit d572096 (the macro with the extracted core):
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| VIN at which VGOOD rises (uvlo_rise) | 1.56 to 1.64 V | 1.5999 to 1.6004 V | every corner |
+| VIN at which VGOOD falls (uvlo_fall) | 1.48 to 1.60 V | 1.5498 to 1.5506 V | every corner |
+| Hysteresis (uvlo_hysteresis) | at least 20 mV | 49.9 mV | ss_cold, ff_hot |
+| VIN points from 0.8 to 1.5 V that read good (uvlo_low) | 0 | 0 | every corner |
+| Rising threshold, mean less and plus 3 sigma of 30 samples (uvlo_rise_mismatch) | 1.56 to 1.64 V | 1.5867 to 1.6135 V | tt |
+| Output error when READY rises, 100 us VIN ramp with EN tied to VIN (ramp_ready_error) | at most 1% | 0.012% | tt |
+| Highest output on that ramp (ramp_peak) | at most 1.47 V | 1.4025 V | ff_hot |
+| READY low after VIN passes 1.55 V in a brownout to 1.45 V (brownout_fall) | at most 2 us | 0.56 us | ss_cold, ss_hot |
+| READY high again after VIN starts its return (brownout_return) | at most 10 us | 3.25 us | ss_hot |
+| Output error when READY rises again (brownout_ready_error) | at most 1% | 0.061% | ff_hot |
+| Highest output through the brownout (brownout_peak) | at most 1.47 V | 1.4486 V | ff_hot |
+| Falls of READY in the line step and the 1 MHz ripple at 1.65 V (line_ready_drops) | 0 | 0 | every corner |
+
+The cancellation costs 12 uA of quiescent current and about 5 uVrms of noise at ss_hot (its sense bias units; Cs itself adds none), and the extra pole on FOLDN and the boost's input cost about 8 degrees of phase margin at ff_hot. After a load release with 100 pF the boost pulls the output down to 1.349 V for about 0.2 us at ff_hot. The extraction slows the bias start-up through the wiring on the beta multiplier's gates (doc/design_notes.rst). Seven planted faults (tests/faults/) are run by `signoff run`: Cc at a tenth of its side fails pm, Cs at a tenth of its side fails psrr_1m_held, the amplifier's tail with half its units fails noise, a swapped pair unit fails the core's LVS, READY at the soft-start count and READY cleared by VGOOD on a clock edge alone each fail the sequencer bench, and the comparator's input one divider unit above its tap fails uvlo_rise (1.500 V at tt). Each was checked on its own row with `signoff sim` on the extraction at one corner, the patch applied to a copy of commit 2ee27fd (Cc: pm at tt, -14.8 deg; Cs: 7.0 dB at tt; tail: 82.5 uVrms at ss_hot), or, for the LVS and logic faults, in the earlier CI runs.
 
 ## Pins
 
@@ -93,12 +114,14 @@ The cancellation costs 12 uA of quiescent current and about 5 uVrms of noise at 
 | VOUT | output | 1.40 V, 0.1 to 5 mA, 0 to 100 pF |
 | VREF | analog input | 0.70 V through a source impedance of up to 10 kOhm. No current flows in power-down |
 | CLK | digital input | 50 MHz, 0 to VIN. Gated by EN at the pin |
-| EN | digital input | High runs the regulator, low powers it down. Asynchronous. Hold EN low until VIN is above 1.65 V: on a slow VIN ramp the power-on reset can release at 1.10 to 1.35 V (pending row por_slow_ramp). A 10 us ramp with EN tied to VIN is covered by the por_wake rows |
-| READY | digital output | High once the output is within 1% |
+| EN | digital input | High runs the regulator, low powers it down. Asynchronous. May be tied to VIN |
+| READY | digital output | High once the wake-up has ended and VIN is above the VIN-good threshold, with the output within 1%. Falls at once when VIN sags below 1.55 V. VREF must be valid for READY to mean anything, because the loop and the comparator both use it: with VREF absent VGOOD reads good |
 
 ## Wake-up
 
-EN low, or the power-on reset while VIN is not valid, holds the sequencer in reset, the bias off, PG pulled to VIN, VOUT pulled down, VREF_SS discharged and READY low. The reset is released through a two-stage synchroniser. The sequencer then raises BIAS_EN, waits 64 clocks, raises SS_EN (VREF_SS charges from VREF through the soft-start resistor), waits 256 clocks, raises SS_DONE (the bypass shorts the soft-start resistor) and raises READY 64 clocks later, 7.73 us after EN (wake bench, extracted core). The clock is stopped by EN at the pin and by a latch-based gate once READY is up.
+EN low, or the power-on reset while VIN is not valid, holds the sequencer in reset, the bias off, PG pulled to VIN, VOUT pulled down, VREF_SS discharged and READY low. The reset is released through a two-stage synchroniser. The sequencer then raises BIAS_EN, waits 64 clocks, raises SS_EN (VREF_SS charges from VREF through the soft-start resistor), waits 256 clocks, raises SS_DONE (the bypass shorts the soft-start resistor) and raises READY 64 clocks later, 7.73 us after EN (wake bench, extracted core). The clock is stopped by EN at the pin and by a latch-based gate once READY is up or while the sequencer is held in reset.
+
+READY also needs VGOOD. VGOOD low clears READY at once, without the clock, because the gate has stopped it. The gate then opens, and VGOOD's return passes two synchroniser stages and a wait of 64 clocks before READY rises again. A sag only lowers READY: the bias, the soft-start and the loop keep running, so the output rides through a brownout as far as its dropout allows, and READY returns about 2 to 3 us after VIN does, where a restarted wake would take over 8 us. With EN tied to VIN on a slow ramp, the wake can end before VIN is good, and READY then waits for VGOOD.
 
 ## Running it
 
