@@ -206,59 +206,48 @@ def plot_step(run, out):
     _save(figure, out / "bruma_load_step.png", run)
 
 
-# WAKE-UP
+# WAKE-UP, BROWNOUT AND LINE
+
+def _stacked_traces(run, time, traces, ratios, title, path):
+    """Draws traces of (values, label, colour, width, limits) on axes stacked over one time
+    axis. Limits "logic" gives a logic signal's axis, scaled to its highest value."""
+    figure, axes = plt.subplots(len(traces), 1, sharex=True, figsize=SIZE, gridspec_kw={"height_ratios": ratios})
+    time_us = time * 1e6
+    for axis, (values, label, colour, width, limits) in zip(axes, traces):
+        axis.plot(time_us, values, color=colour, lw=width)
+        axis.set_ylabel(label)
+        if limits == "logic":
+            high = round(float(values.max()), 2)
+            axis.set_ylim(-0.2 * high, 1.25 * high)
+            axis.set_yticks([0, high])
+        elif limits:
+            axis.set_ylim(*limits)
+        axis.grid(True, alpha=0.5)
+    axes[-1].set_xlabel("Time (us)")
+    axes[-1].set_xlim(time_us[0], time_us[-1])
+    _title(figure, title, run)
+    figure.tight_layout()
+    _save(figure, path, run)
+
 
 def plot_wake(run, out):
     folder = run.point("wake", "tt", cload="100p", iload="5m")
     time, (vout, enable, ready) = read_wrdata(folder / "wake.dat", 3, False)
-    figure, (vout_axis, enable_axis, ready_axis) = plt.subplots(
-        3, 1, sharex=True, figsize=SIZE, gridspec_kw={"height_ratios": [3, 1, 1]})
-    time_us = time * 1e6
-    vout_axis.plot(time_us, vout, color="tab:green", lw=1.3)
-    vout_axis.set_ylabel("VOUT (V)")
-    vout_axis.set_ylim(-0.1, 1.6)
-    enable_axis.plot(time_us, enable, color="black", lw=1.1)
-    enable_axis.set_ylabel("EN (V)")
-    ready_axis.plot(time_us, ready, color="tab:purple", lw=1.1)
-    ready_axis.set_ylabel("READY (V)")
-    ready_axis.set_xlabel("Time (us)")
-    ready_axis.set_xlim(time_us[0], time_us[-1])
-    for axis in (vout_axis, enable_axis, ready_axis):
-        axis.grid(True, alpha=0.5)
-    high = round(float(enable.max()), 2)
-    for axis in (enable_axis, ready_axis):
-        axis.set_ylim(-0.2 * high, 1.25 * high)
-        axis.set_yticks([0, high])
-    _title(figure, "Wake-up, power-down and second wake, tt, 5 mA, 100 pF", run)
-    figure.tight_layout()
-    _save(figure, out / "bruma_wake.png", run)
+    traces = [(vout, "VOUT (V)", "tab:green", 1.3, (-0.1, 1.6)),
+              (enable, "EN (V)", "black", 1.1, "logic"),
+              (ready, "READY (V)", "tab:purple", 1.1, "logic")]
+    _stacked_traces(run, time, traces, [3, 1, 1], "Wake-up, power-down and second wake, tt, 5 mA, 100 pF",
+                    out / "bruma_wake.png")
 
-
-# BROWNOUT AND LINE
 
 def plot_brownout(run, out):
     folder = run.point("brownout", "tt", cload="100p", iload="5m")
     time, (vin, vout, ready) = read_wrdata(folder / "brownout.dat", 3, False)
-    figure, (vin_axis, vout_axis, ready_axis) = plt.subplots(
-        3, 1, sharex=True, figsize=SIZE, gridspec_kw={"height_ratios": [2, 3, 1]})
-    time_us = time * 1e6
-    vin_axis.plot(time_us, vin, color="black", lw=1.1)
-    vin_axis.set_ylabel("VIN (V)")
-    vout_axis.plot(time_us, vout, color="tab:green", lw=1.3)
-    vout_axis.set_ylabel("VOUT (V)")
-    vout_axis.set_ylim(1.30, 1.50)
-    ready_axis.plot(time_us, ready, color="tab:purple", lw=1.1)
-    ready_axis.set_ylabel("READY (V)")
-    ready_axis.set_xlabel("Time (us)")
-    ready_axis.set_xlim(time_us[0], time_us[-1])
-    high = round(float(vin.max()), 2)
-    ready_axis.set_ylim(-0.2 * high, 1.25 * high)
-    ready_axis.set_yticks([0, high])
-    for axis in (vin_axis, vout_axis, ready_axis):
-        axis.grid(True, alpha=0.5)
-    _title(figure, "Wake-up, brownout to 1.45 V and line steps, tt, 5 mA, 100 pF", run)
-    figure.tight_layout()
-    _save(figure, out / "bruma_brownout.png", run)
+    traces = [(vin, "VIN (V)", "black", 1.1, None),
+              (vout, "VOUT (V)", "tab:green", 1.3, (1.30, 1.50)),
+              (ready, "READY (V)", "tab:purple", 1.1, "logic")]
+    _stacked_traces(run, time, traces, [2, 3, 1], "Wake-up, brownout to 1.45 V and line steps, tt, 5 mA, 100 pF",
+                    out / "bruma_brownout.png")
 
 
 def main(argv):
