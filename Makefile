@@ -93,7 +93,7 @@ CROSSINGS = ff_hot_1v65 ss_hot_passives_low ff_hot_passives_high ss_cold_passive
 CROSSING_RUNS = "loop --at iload=100u --at cload=100p" "loop --at iload=5m --at cload=0" \
   "psrr --at iload=5m" "noise --at iload=5m" "step --at cload=100p" \
   "dropout --at vdd=1.65 --at iload=5m --samples 0" "bias" \
-  "porwake --at iload=100u --at cload=100p"
+  "porwake --at iload=100u --at cload=100p" "uvlo --samples 0"
 
 crossings: setup all
 	rm -f build/crossings.log

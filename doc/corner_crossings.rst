@@ -73,3 +73,36 @@ extraction slows the bias start-up most, through the wiring on the beta multipli
 (doc/design_notes.rst). The wake bench was not run at the crossings. Its blocks are covered
 there by the bias bench (bias, soft-start and bypass) and the porwake bench (power-on reset and
 sequencer).
+
+The VIN-good comparator's bench ran at the same crossings on commit 83904ed, with
+``signoff sim benches/crossings.toml uvlo --samples 0`` (schematic of bruma_uvlo), and every
+row of it holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ff, 1.65 V, 100 C, passives low
+     - ss, 1.65 V, 100 C, passives low
+     - ff, 1.98 V, 100 C, passives high
+     - ss, 1.65 V, -40 C, passives low
+   * - uvlo_rise (V)
+     - 1.5999
+     - 1.5996
+     - 1.6004
+     - 1.6001
+   * - uvlo_fall (V)
+     - 1.5500
+     - 1.5498
+     - 1.5501
+     - 1.5508
+   * - uvlo_hysteresis (mV)
+     - 49.9
+     - 49.9
+     - 50.3
+     - 49.4
+   * - uvlo_low (points)
+     - 0
+     - 0
+     - 0
+     - 0
