@@ -284,9 +284,10 @@ extraction in the figure runs:
 
 After the load release the boost's kick pulls the output below its set point for about 0.2 us
 with 100 pF: to 1.349 V at ff_hot and 1.358 V at tt and ss_hot (step bench, extraction). With no
-load capacitance it stays above 1.396 V. A line step from 1.65 to 1.98 V in 1 us moved the
-output by at most 37 mV at ss_cold with the first revision's model (doc/long_records.rst). The
-records have not been run again on the model with the injector.
+load capacitance it stays above 1.396 V. A line step from 1.65 to 1.98 V in 1 us moves the
+output by at most 7.3 mV on the model with the injector (long records of 2026-12-26,
+doc/long_records.rst), and the brownout deck runs the same step on the transistors with READY
+held high at every corner.
 
 Wake-up
 -------

@@ -6,12 +6,13 @@ tied high, and a 1.65 to 1.98 V line step. We run them on the Verilog-A model of
 with ``make records``, which is not part of ``make all`` or CI. The benches are in
 benches/records.toml and the printed figures go to build/records.log, which is not kept.
 
-Every figure below comes from the run of ``make records`` on 2026-12-25. In each record the
-regulator is the Verilog-A model (model/bruma_ldo.va) with its card fitted at that corner by
-model/fit.py, from block simulations that hold Magic's extraction of the core and the schematics of
-the pass device and the power-down network. In the ramp record the sequencer is its RTL in
-d_cosim, and the power-on reset, the clock gate at the pin and the output buffers are simulated
-as transistors. No figure here is from a transistor-level run of the regulator.
+Every figure below comes from the run of ``make records`` on 2026-12-26, on commit e99b946. In
+each record the regulator is the Verilog-A model (model/bruma_ldo.va) with its card fitted at that
+corner by model/fit.py, from block simulations that hold Magic's extraction of the core and the
+schematics of the pass device and the power-down network. The model carries the supply-ripple
+injector of the second revision. In the ramp record the sequencer is its RTL in d_cosim, and the
+power-on reset, the VIN-good comparator, the clock gate at the pin and the output buffers are
+simulated as transistors. No figure here is from a transistor-level run of the regulator.
 
 Ramp record
 -----------
@@ -40,18 +41,6 @@ the waveforms as follows:
      - 1.350
      - 1.210
      - 1.095
-   * - READY rises (us)
-     - 757.5
-     - 740.8
-     - 560.6
-   * - VIN when READY rises (V)
-     - 1.364
-     - 1.222
-     - 1.110
-   * - Output error when READY rises (%)
-     - 4.21, fails
-     - 14.8, fails
-     - 22.7, fails
    * - Output good, within 1% (us)
      - 782.6
      - 855.7
@@ -60,24 +49,38 @@ the waveforms as follows:
      - 1.409
      - 1.412
      - 1.408
+   * - READY rises (us)
+     - 893.0
+     - 974.4
+     - 812.1
+   * - VIN when READY rises (V)
+     - 1.607
+     - 1.608
+     - 1.608
+   * - Output error when READY rises (%)
+     - 0.0021
+     - 0.0010
+     - 0.0001
+   * - READY rises, count
+     - 1
+     - 1
+     - 1
    * - Highest output (V)
-     - 1.4015
-     - 1.4018
-     - 1.4021
+     - 1.4012
+     - 1.4016
+     - 1.4019
    * - Settled output (V)
      - 1.4000
      - 1.4000
      - 1.4000
 
-The ramp record fails at every corner it ran. The power-on reset releases at 1.10 to 1.35 V of
-VIN, the sequencer runs its normal 7.7 us schedule, and READY rises while the pass device is still
-in dropout. The output is then 4.2% (tt) to 22.7% (ff_hot) below its settled value, against the
-specification's limit of 1% for the output error when READY rises. It comes within 1% only once
-VIN reaches about 1.41 V, which is 25 us after READY at tt, 115 us at ss_hot and 150 us at ff_hot.
-This is the open item por_slow_ramp, now seen in the whole macro, and the release thresholds
-agree within 10 mV with the 1.10 to 1.35 V of the power-on reset's block bench. READY rose once in
-each run. The highest and the settled output stay inside the specification's wake-up limits (at
-most 1.47 V, and 1.372 to 1.428 V).
+The power-on reset still releases at 1.10 to 1.35 V, and the sequencer's count ends while the pass
+device is in dropout. READY now waits for VGOOD, which rises as VIN passes 1.60 V, and comes 66
+clocks later with the output within 0.003% of its settled value at every corner that ran. The
+output had come within 1% about 100 us earlier, at VIN of 1.41 V. In the run of 2026-12-25,
+before the comparator, READY rose at VIN of 1.11 to 1.36 V with the output 4.2 to 22.7% low.
+READY rose once in each run, and the highest and the settled output stay inside the
+specification's wake-up limits (at most 1.47 V, and 1.372 to 1.428 V).
 
 The ramp was not run at ss_cold.
 
@@ -104,80 +107,81 @@ step.
      - ss_hot
      - ff_hot
    * - 5 mA, up, rise (mV)
-     - 28.9
-     - 36.8
-     - 35.9
-     - 23.9
+     - 1.48
+     - 1.94
+     - 2.23
+     - 1.50
    * - 5 mA, up, fall (mV)
-     - 0
-     - 0
-     - 0
-     - 0
+     - 5.10
+     - 6.28
+     - 5.17
+     - 3.83
    * - 5 mA, up, settling (us)
-     - 1.08
-     - 1.13
-     - 1.12
-     - 1.05
+     - 0
+     - 0
+     - 0
+     - 0
    * - 5 mA, down, rise (mV)
-     - 0
-     - 0
-     - 0
-     - 0
+     - 4.93
+     - 6.02
+     - 4.70
+     - 3.57
    * - 5 mA, down, fall (mV)
-     - 29.1
-     - 37.0
-     - 36.2
-     - 24.1
+     - 1.41
+     - 1.81
+     - 1.94
+     - 1.37
    * - 5 mA, down, settling (us)
-     - 1.08
-     - 1.13
-     - 1.13
-     - 1.05
+     - 0
+     - 0
+     - 0
+     - 0
    * - 0.1 mA, up, rise (mV)
-     - 28.8
-     - 35.8
-     - 35.1
-     - 24.9
+     - 1.56
+     - 2.01
+     - 2.27
+     - 1.44
    * - 0.1 mA, up, fall (mV)
-     - 0.80
-     - 0
-     - 0.41
-     - 1.91
+     - 5.79
+     - 7.34
+     - 6.43
+     - 4.34
    * - 0.1 mA, up, settling (us)
-     - 1.10
-     - 1.13
-     - 1.14
-     - 1.08
-   * - 0.1 mA, down, rise (mV)
-     - 0.42
      - 0
-     - 0.13
-     - 1.39
+     - 0
+     - 0
+     - 0
+   * - 0.1 mA, down, rise (mV)
+     - 5.73
+     - 7.25
+     - 6.28
+     - 4.29
    * - 0.1 mA, down, fall (mV)
-     - 29.0
-     - 35.9
-     - 35.1
-     - 25.2
+     - 1.52
+     - 1.94
+     - 2.17
+     - 1.40
    * - 0.1 mA, down, settling (us)
-     - 1.09
-     - 1.13
-     - 1.13
-     - 1.07
+     - 0
+     - 0
+     - 0
+     - 0
 
-The specification has no line-step row, so this record shows no failure. The output follows the
-edge by 24 to 37 mV, most at the slow corners, and is back within 1% at most 0.14 us after the
-edge ends. At 0.1 mA a small swing of up to 1.9 mV the other way follows the first excursion. At
-ss_cold and ss_hot the output moves about 36 mV from 1.400 V, which takes it up to 9 mV past the
-1.372 to 1.428 V bounds of the regulated-output rows. Those rows judge a settled output and not a
-transient. The excursion depends on the model's supply coupling, which
-is fitted from small-signal block runs. It has not been checked against a transistor-level line
-step.
+The specification has no line-step row, so this record shows no failure. With the injector the
+model's output moves against the edge: it dips by 3.8 to 7.3 mV as VIN rises and lifts by 3.6 to
+7.3 mV as VIN falls, with at most 2.3 mV the other way, and never leaves the band within 1% of
+its final value, so every settling time is 0. In the run of 2026-12-25, before the injector,
+the output followed the edge by 24 to 37 mV. The model's PSRR at 1 MHz reads 9 to 17 dB below
+the transistors' (doc/model.rst), and its excursion has not been checked against a
+transistor-level line step. The brownout deck of signoff/bruma.toml runs the same step on the
+transistors with the extracted core, and there READY stays high.
 
 Run times
 ---------
 
-Wall times in the run of 2026-12-25, two simulations at a time, one thread each, with the model
-fit at the corner included.
+Wall times in the run of 2026-12-26, two simulations at a time, one thread each, with the model
+fit at the corner included. Other simulations of the project shared the machine for most of the
+ramp record.
 
 .. list-table::
    :header-rows: 1
@@ -187,15 +191,13 @@ fit at the corner included.
      - Minutes
    * - ramp
      - tt
-     - 17.3
+     - 19.4
    * - ramp
      - ss_hot
-     - 15.6
+     - 17.5
    * - ramp
      - ff_hot
-     - 20.5
+     - 22.0
    * - line
      - all four, two at a time
-     - 1.0
-
-The whole ``make records`` took 37 minutes.
+     - 0.8
