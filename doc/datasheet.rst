@@ -110,8 +110,9 @@ Electrical characteristics
 Every figure below comes from ``signoff sim`` runs of one bench at a time at the four corners on
 commit ab7fa29, called the figure runs here, in which the regulator's transistors simulate the
 core as Magic's extraction. ``.ci/run`` runs the same benches whole in ``signoff run``. The
-sequencer's flow figures are unchanged from the clean-clone ``.ci/run`` on commit 08e368b,
-because the sequencer has not changed since. Each figure is the worst over the corners tt,
+wake-up, supply-current, sequencer and flow rows come from the clean-clone ``.ci/run`` on commit
+577e5e2, which added the VIN-good comparator and the sequencer's VGOOD input to the macro. In that
+run every other row gave the figure below within its last digit. Each figure is the worst over the corners tt,
 ss_cold, ss_hot and ff_hot, and its source is one of:
 
 - extraction: the regulator's transistors with the core as Magic's extraction (wiring
@@ -176,12 +177,12 @@ ss_cold, ss_hot and ff_hot, and its source is one of:
      - extraction
    * - Output error when READY rises
      - at most 1%
-     - 0.021%
-     - ss_hot, 0.1 mA, 0 pF
+     - 0.017%
+     - ss_hot, 5 mA, 0 pF
      - extraction
    * - Highest output during wake-up and power-down
      - at most 1.47 V
-     - 1.426 V
+     - 1.425 V
      - ff_hot, 5 mA, 0 pF
      - extraction
    * - Output after a sequenced wake-up, tt
@@ -201,12 +202,12 @@ ss_cold, ss_hot and ff_hot, and its source is one of:
      - extraction
    * - Quiescent current, no load, divider and bleed included, from VIN, EN and VREF
      - at most 120 uA
-     - 90.1 uA
+     - 92.7 uA, of which 2.6 uA is the VIN-good comparator's
      - tt
      - extraction and Liberty
    * - Power-down current (stretch)
      - at most 1 uA
-     - 0.39 uA, of which 0.38 uA is the sequencer's Liberty leakage
+     - 0.60 uA, of which 0.59 uA is the sequencer's Liberty leakage
      - ff_hot
      - extraction and Liberty
    * - Model against transistors, PSRR at 10 kHz
@@ -226,7 +227,7 @@ ss_cold, ss_hot and ff_hot, and its source is one of:
      - RTL
    * - Sequencer setup slack, 5% derate
      - at least 0 ns
-     - 7.7 ns
+     - 7.69 ns
      - slow Liberty (ss, -40 C, 1.60 V)
      - flow
    * - Sequencer hold slack, 5% derate
@@ -279,7 +280,7 @@ extraction in the figure runs:
      - every corner
    * - Output error when READY rises after that ramp
      - at most 1%
-     - 0.010%
+     - 0.0051% (clean-clone CI on 577e5e2)
      - ss_hot
 
 After the load release the boost's kick pulls the output below its set point for about 0.2 us
@@ -312,14 +313,17 @@ sequencer raises its outputs in turn:
 
 These times come from the logic bench of the figure runs (RTL against the model at tt). The wake
 bench of the same runs gives READY 7.726 us after EN at every corner on the extraction, with the
-output within 0.021% of its settled value.
+output within 0.021% of its settled value. In the clean-clone CI on commit 577e5e2, with the
+VIN-good comparator in the macro, READY came 7.726 us after EN at every corner, with the output
+within 0.017%.
 
 The soft-start charges VREF_SS from VREF with a time constant of at most 0.82 us, so the output
-stays at or below 1.401 V through the soft-start. The highest output of the wake bench, 1.426 V,
-comes at power-down with 0 pF, a rise of 25 mV for a few nanoseconds as the enables fall
+stays at or below 1.401 V through the soft-start. The highest output of the wake bench, 1.426 V
+in the figure runs and 1.425 V in the CI run on 577e5e2, comes at power-down with 0 pF, a rise of 25 mV for a few nanoseconds as the enables fall
 (doc/design_notes.rst). Dropping EN at any point returns every output to its power-down state
 at once, and the next rise of EN starts the whole sequence again. The clock is stopped by EN at
-the pin and by a latch-based gate in the sequencer once READY is up.
+the pin and by a latch-based gate in the sequencer once READY is up or while the sequencer is
+held in reset.
 
 Between EN and SS_EN the amplifier's cascodes are held off, so only the gate pull-up acts on
 PG and VOUT cannot be driven up while the bias starts. The row wake_glitch bounds VOUT's rise in

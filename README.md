@@ -60,8 +60,8 @@ The datasheet, doc/datasheet.rst, gives every figure with its corner, its source
 | Output at 5 mA, 1.65 V in | at least 1.372 V | 1.3999 V | ss_cold | 1.3999 V |
 | Same, mean minus 3 sigma of 30 mismatch samples | at least 1.372 V | 1.3870 V (tt: 1.3872 V) | ss_cold | 1.3867 V (tt) |
 | Power-down release to READY | at most 10 us | 7.73 us | every corner | 7.73 us |
-| Output error when READY rises | at most 1% | 0.021% | ss_hot, 0.1 mA, 0 pF | 0.011% |
-| Highest output during wake-up and power-down | at most 1.47 V | 1.426 V | ff_hot, 0 pF, 5 mA | 1.403 V |
+| Output error when READY rises | at most 1% | 0.017% (clean-clone CI on 577e5e2, with the VIN-good comparator) | ss_hot, 5 mA, 0 pF | 0.011% |
+| Highest output during wake-up and power-down | at most 1.47 V | 1.426 V (1.425 V in the clean-clone CI on 577e5e2) | ff_hot, 0 pF, 5 mA | 1.403 V |
 | Output after a sequenced wake-up, tt | 1.386 to 1.414 V | 1.4000 to 1.4004 V | tt | 1.4000 to 1.4003 V |
 | Output after a sequenced wake-up | 1.372 to 1.428 V | 1.3999 to 1.4007 V | every corner | 1.3998 to 1.4005 V |
 | Bias start-up to within 5% | at most 1 us | 0.69 us | ss_hot | 0.67 us |
@@ -84,7 +84,7 @@ Rows of the project's own, from the same runs:
 | PSRR at 1 MHz, held once met (psrr_1m_held) | at least 20 dB | 30.8 dB | ss_cold, 100 pF |
 | PSRR at 1 MHz, mean minus 3 sigma of 30 mismatch samples (psrr_1m_mismatch) | at least 20 dB | 20.2 dB (tt: 26.9 dB) | ss_cold, 100 pF |
 | Output after a 10 us VIN ramp with EN tied to VIN (por_wake) | 1.372 to 1.428 V | 1.4003 to 1.4007 V | every corner |
-| Output error when READY rises after that ramp (por_wake_ready_error) | at most 1% | 0.010% | ss_hot |
+| Output error when READY rises after that ramp (por_wake_ready_error) | at most 1% | 0.0051% (clean-clone CI on 577e5e2) | ss_hot |
 
 Rows of the VIN-good READY, from `signoff sim` runs of one bench at every corner: the uvlo bench on commit e99b946 (schematic of bruma_uvlo), and the ramp and brownout decks on commit d572096 (the macro with the extracted core):
 
