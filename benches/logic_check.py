@@ -24,6 +24,9 @@ GCLK_EDGES_TO_READY = SYNC_CLOCKS + STEPS[-1][1] + 1
 SETTLE_CLOCKS = STEPS[-1][1] - STEPS[-2][1]
 RETURN_CLOCKS = SYNC_CLOCKS + SETTLE_CLOCKS
 RETURN_TOLERANCE_CLOCKS = 1.0
+# READY comes on the 67th gated edge after VGOOD rises, so 66 to 67 clocks after it whatever
+# the phase, and a wait one clock short lands below the window
+RETURN_WINDOW_CLOCKS = (RETURN_CLOCKS - 0.1, RETURN_CLOCKS + 1.1)
 CHATTER_CLOCKS = 2                   # a low pulse at least this long counts as a few clocks
 
 # Windows
@@ -217,9 +220,9 @@ def check(waves, vdd, period=PERIOD):
                     cases.add("soft-start")
             elif expected:
                 clocks = (inside[0] - rise) / period
-                if abs(clocks - RETURN_CLOCKS) > RETURN_TOLERANCE_CLOCKS:
+                if not RETURN_WINDOW_CLOCKS[0] <= clocks <= RETURN_WINDOW_CLOCKS[1]:
                     failures.append(f"{label}: READY {clocks:.2f} clocks after VGOOD rose at {rise * 1e6:.3f} us, "
-                                    f"expected {RETURN_CLOCKS}")
+                                    f"expected {RETURN_CLOCKS} to {RETURN_CLOCKS + 1}")
                 returns.append(clocks)
                 readies.append(inside[0])
                 if not steady and rise == good[0][0] and rise > count_end:

@@ -237,11 +237,11 @@ def test_ready_left_high_while_vgood_is_low_fails():
 
 def test_ready_without_the_resynchronisation_wait_fails():
     failures, _ = check(sequencer(SCHEDULE, wait=1), VDD)
-    assert "wake 2 at 9.008 us: READY 0.27 clocks after VGOOD rose at 17.001 us, expected 66" in failures
+    assert "wake 2 at 9.008 us: READY 0.27 clocks after VGOOD rose at 17.001 us, expected 66 to 67" in failures
     assert "wake 6 at 32.500 us: READY rose once after VGOOD rose at 40.405 us, expected never" in failures
 
 
-@pytest.mark.parametrize("settle", [32, 65, 128])
+@pytest.mark.parametrize("settle", [32, 63, 65, 128])
 def test_wrong_wait_count_fails(settle):
     failures, _ = check(sequencer(SCHEDULE, wait=2 + settle + 1), VDD)
     assert any("after VGOOD rose at 57.901 us" in failure for failure in failures)
@@ -250,14 +250,14 @@ def test_wrong_wait_count_fails(settle):
 
 def test_wait_timed_from_the_falling_edge_fails():
     failures, _ = check(sequencer(SCHEDULE, wait_from_fall=True), VDD)
-    assert "wake 2 at 9.008 us: READY 61.27 clocks after VGOOD rose at 17.001 us, expected 66" in failures
-    assert "wake 8 at 50.060 us: READY 0.27 clocks after VGOOD rose at 57.901 us, expected 66" in failures
+    assert "wake 2 at 9.008 us: READY 61.27 clocks after VGOOD rose at 17.001 us, expected 66 to 67" in failures
+    assert "wake 8 at 50.060 us: READY 0.27 clocks after VGOOD rose at 57.901 us, expected 66 to 67" in failures
 
 
 def test_pulse_shorter_than_a_clock_that_does_not_restart_the_wait_fails():
     failures, _ = check(sequencer(SCHEDULE, restart_below=PERIOD), VDD)
     assert failures == ["wake 6 at 32.500 us: READY rose once after VGOOD rose at 40.405 us, expected never",
-                        "wake 6 at 32.500 us: READY 63.62 clocks after VGOOD rose at 40.614 us, expected 66"]
+                        "wake 6 at 32.500 us: READY 63.62 clocks after VGOOD rose at 40.614 us, expected 66 to 67"]
 
 
 def test_gate_left_shut_after_vgood_clears_ready_fails():
