@@ -287,7 +287,7 @@ with the extracted core where the bench holds the regulator.
 pfet_01v8_lvt mirror of W = 1 um, L = 4 um gave a rising threshold with 8.85 mV of sigma over
 30 mismatch samples at tt, so its mean plus and minus 3 sigma spanned 1.572 to 1.626 V. An
 offset at the tap moves VIN's threshold by 32/14 times. Both sides were doubled (pair 10/4, load
-2/8), which gives 4.46 mV.
+2/8), which gives 4.4 mV.
 
 **Slow second stage.** With the second stage sized like the load (W = 2 um, L = 8 um) its gate
 capacitance slowed the first stage, and the rising threshold read about 4 mV late on a
