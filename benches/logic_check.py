@@ -258,7 +258,7 @@ def check(waves, vdd, period=PERIOD):
         # CLOCK GATE
         # Shut from each READY rise until VGOOD clears READY or EN falls, and open while READY is low
         if "ready" in seen:
-            counted = np.count_nonzero((gclk > start) & (gclk <= seen["ready"] + RESET_DELAY))
+            counted = count_between(gclk, start, seen["ready"] + RESET_DELAY)
             if abs(counted - GCLK_EDGES_TO_READY) > 1:
                 failures.append(f"{label}: {counted} gated clock edges up to READY, "
                                 f"expected {GCLK_EDGES_TO_READY}")
