@@ -9,13 +9,22 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 all: $(SEQ)/bruma_seq.vvp $(SEQ)/logic_leakage_tt.txt $(SEQ)/logic_leakage_ff_hot.txt layout model
 
-# DRAWN CORE
+# DRAWN CORE AND LEAVES
 # $PYTHON_EXE is the kit tools' Python, which has the klayout module
-layout: build/layout/bruma_core.gds
+DRAWN = bruma_core bruma_pass bruma_fb bruma_pwr bruma_por bruma_uvlo
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/bruma_core.gds: layout/bruma_core.py layout/devices.py layout/plan.py
+build/layout/%.gds: layout/%.py layout/devices.py layout/plan.py
 	mkdir -p build/layout
-	$(KLAYOUT_PYTHON) layout/bruma_core.py $@
+	$(KLAYOUT_PYTHON) layout/$*.py $@
+
+# PASS LEAF WITH MERGED FINGERS
+# signoff's own extraction of the pass leaf, its fingers merged for the benches
+layout: build/extracted/bruma_pass_merged.spice
+
+build/extracted/bruma_pass_merged.spice: build/layout/bruma_pass.gds cells/bruma_pass.spice scripts/merge_fingers.py layout/bruma_pass_extract.toml
+	signoff extract layout/bruma_pass_extract.toml bruma_pass
+	$(PYTHON) scripts/merge_fingers.py build/extracted/bruma_pass.spice $@
 
 # SEQUENCER FOR D_COSIM
 $(SEQ)/bruma_seq.vvp: benches/bruma_seq_cosim.sv rtl/bruma_seq.sv

@@ -22,7 +22,8 @@ XBD ss_done_in 0 0 vin vin ss_done sky130_fd_sc_hd__buf_2
 * REGULATOR
 * bruma_ldo at the top level, so that probes into the core reach its extraction
 XCORE vin 0 bias_en ss_en ss_en fb vref_ss pg vout ibl bruma_core
-XPASS vin 0 pg vout fb ibl bruma_pass
+XPASS vin 0 pg vout ibl bruma_pass
+XFB vout 0 fb bruma_fb
 XPWR vin 0 pg vout vref vref_ss ss_en ss_done bruma_pwr
 
 * LOAD

@@ -4,7 +4,7 @@ BRUMA brownout and line steps after one sequenced wake-up
 .model bruma_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .include $ROOT/benches/bruma_bench.inc
 .include $ROOT/cells/bruma_core.spice
-.include $ROOT/cells/bruma_ldo.spice
+.include $ROOT/benches/bruma_ldo_probe.inc
 .include $ROOT/cells/bruma.spice
 .csparam vhalf={vdd/2}
 
@@ -41,12 +41,12 @@ RLOAD vout 0 {1.4/iload}
 CLOAD vout 0 {cload}
 
 .control
-save vin vout ready @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id]
+save vin vout ready v.xtop.xldo.vibl#branch
 tran 1n 58u 0 2n
 meas tran m_vwake avg v(vout) from=10u to=11u
 meas tran m_vline avg v(vout) from=37u to=38u
 meas tran m_ready_line min v(ready) from=37u to=38u
-meas tran m_ibl find @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id] at=38u
+meas tran m_ibl find i(v.xtop.xldo.vibl) at=38u
 let ibias_ua = m_ibl / ibl_units * 1e6
 print ibias_ua
 

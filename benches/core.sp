@@ -2,6 +2,7 @@ BRUMA core bias start-up, pass device as its load
 .include $ROOT/benches/bruma_bench.inc
 .include $ROOT/cells/bruma_core.spice
 .include $ROOT/cells/bruma_pass.spice
+.include $ROOT/cells/bruma_fb.spice
 
 * SUPPLY AND REFERENCE
 VIN vin 0 {vdd}
@@ -15,11 +16,12 @@ RBIAS bias_s bias_in 50
 XBB bias_in 0 0 vin vin bias_en sky130_fd_sc_hd__buf_2
 
 * CORE AND PASS DEVICE
-* bruma_pass loads PG with the pass gate and IBL with the bleed reference, and its
-* divider closes the loop on INP. Nothing holds PG at VIN before the release, so the
+* bruma_pass loads PG with the pass gate and IBL with the bleed reference, and
+* bruma_fb's divider closes the loop on INP. Nothing holds PG at VIN before the release, so the
 * pass device is on and VOUT sits near VIN until the amplifier starts.
 XCORE vin 0 bias_en bias_en bias_en fb vref pg vout ibl bruma_core
-XPASS vin 0 pg vout fb ibl bruma_pass
+XPASS vin 0 pg vout ibl bruma_pass
+XFB vout 0 fb bruma_fb
 
 * LOAD
 RLOAD vout 0 14k

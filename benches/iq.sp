@@ -4,7 +4,7 @@ BRUMA quiescent current after a sequenced wake-up, no external load
 .model bruma_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .include $ROOT/benches/bruma_bench.inc
 .include $ROOT/cells/bruma_core.spice
-.include $ROOT/cells/bruma_ldo.spice
+.include $ROOT/benches/bruma_ldo_probe.inc
 .include $ROOT/cells/bruma.spice
 
 * DEVICE BYPASS
@@ -26,10 +26,10 @@ XTOP vin 0 vref vout en clk ready bruma
 CLOAD vout 0 0
 
 .control
-save vout vin#branch vrefs#branch vens#branch @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id]
+save vout vin#branch vrefs#branch vens#branch v.xtop.xldo.vibl#branch
 tran 1n 16u 0 2n
 meas tran m_vout avg v(vout) from=12u to=16u
-meas tran m_ibl find @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id] at=16u
+meas tran m_ibl find i(v.xtop.xldo.vibl) at=16u
 meas tran m_ivin avg i(vin) from=12u to=16u
 meas tran m_ivref avg i(vrefs) from=12u to=16u
 meas tran m_iven avg i(vens) from=12u to=16u

@@ -17,7 +17,8 @@ RREF vrefs vref 10k
 * REGULATOR, OPENED AT FB
 * bruma_ldo with a 0 V probe between the divider tap and the amplifier input
 XCORE vin 0 vin vin vin fb_ea vref_ss pg vout ibl bruma_core
-XPASS vin 0 pg vout fb ibl bruma_pass
+XPASS vin 0 pg vout ibl bruma_pass
+XFB vout 0 fb bruma_fb
 XPWR vin 0 pg vout vref vref_ss vin vin bruma_pwr
 VPROBE fb_ea fb DC 0 AC 1
 IPROBE 0 fb DC 0 AC 0
@@ -26,14 +27,23 @@ IPROBE 0 fb DC 0 AC 0
 ILOAD vout 0 DC {iload} AC 0
 CLOAD vout 0 {cload}
 
+* PASS DEVICE COPY FOR THE POLE ESTIMATES
+* Magic renumbers the devices of the drawn pass leaf, so gm2 and the pass
+* capacitances come from one schematic copy of its device at the same operating
+* point: gate and drain follow PG and VOUT through ideal buffers, and its current
+* flows into them, not into the loop.
+EPGC pg_copy 0 pg 0 1
+EOUTC vout_copy 0 vout 0 1
+XMPC vout_copy pg_copy vin vin sky130_fd_pr__pfet_01v8 L=0.25 W=1400 nf=280 ad=203 as=203 pd=1481 ps=1481
+
 .control
 save vout fb fb_ea xcore.xbias.rs xcore.foldn xcore.foldp xcore.mirror vprobe#branch
 op
 
-* pole and zero estimates from the operating point of the pass device and Rz, Cc
-let gm2 = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]
-let c1 = @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cgg]
-let c2 = cload_f + @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cgd] + @m.xpass.xmp.msky130_fd_pr__pfet_01v8[cbd]
+* pole and zero estimates from the operating point of the pass device's copy and Rz, Cc
+let gm2 = @m.xmpc.msky130_fd_pr__pfet_01v8[gm]
+let c1 = @m.xmpc.msky130_fd_pr__pfet_01v8[cgg]
+let c2 = cload_f + @m.xmpc.msky130_fd_pr__pfet_01v8[cgd] + @m.xmpc.msky130_fd_pr__pfet_01v8[cbd]
 let rz = rz_ohm
 let cc = cc_f
 let rz_gm2 = rz * gm2

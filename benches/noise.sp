@@ -11,7 +11,8 @@ RREF vrefs vref 10k noisy=0
 * REGULATOR
 * bruma_ldo at the top level, so that probes into the core reach its extraction
 XCORE vin 0 vin vin vin fb vref_ss pg vout ibl bruma_core
-XPASS vin 0 pg vout fb ibl bruma_pass
+XPASS vin 0 pg vout ibl bruma_pass
+XFB vout 0 fb bruma_fb
 XPWR vin 0 pg vout vref vref_ss vin vin bruma_pwr
 
 * LOAD

@@ -4,7 +4,7 @@ BRUMA power-down current after a wake-up, clock running
 .model bruma_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .include $ROOT/benches/bruma_bench.inc
 .include $ROOT/cells/bruma_core.spice
-.include $ROOT/cells/bruma_ldo.spice
+.include $ROOT/benches/bruma_ldo_probe.inc
 .include $ROOT/cells/bruma.spice
 
 * DEVICE BYPASS
@@ -30,10 +30,10 @@ RLOAD vout 0 14k
 CLOAD vout 0 100p
 
 .control
-save vout ready vin#branch vrefs#branch vens#branch @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id]
+save vout ready vin#branch vrefs#branch vens#branch v.xtop.xldo.vibl#branch
 tran 1n 18u 0 2n
 meas tran m_vout_on avg v(vout) from=9.5u to=10u
-meas tran m_ibl find @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id] at=10u
+meas tran m_ibl find i(v.xtop.xldo.vibl) at=10u
 meas tran m_vout max v(vout) from=16u to=18u
 meas tran m_ready max v(ready) from=16u to=18u
 meas tran m_ivin avg i(vin) from=16u to=18u

@@ -4,7 +4,7 @@ BRUMA wake-up with EN held high while VIN ramps
 .model bruma_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .include $ROOT/benches/bruma_bench.inc
 .include $ROOT/cells/bruma_core.spice
-.include $ROOT/cells/bruma_ldo.spice
+.include $ROOT/benches/bruma_ldo_probe.inc
 .include $ROOT/cells/bruma.spice
 .csparam vhalf={vdd/2}
 
@@ -30,13 +30,13 @@ RLOAD vout 0 {1.4/iload}
 CLOAD vout 0 {cload}
 
 .control
-save vout ready @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id]
+save vout ready v.xtop.xldo.vibl#branch
 tran 1n 45u 0 2n
 meas tran m_ready when v(ready)=vhalf rise=1
 meas tran m_vready find v(vout) when v(ready)=vhalf rise=1
 meas tran m_vsettled avg v(vout) from=44u to=45u
 meas tran m_ready_end min v(ready) from=44u to=45u
-meas tran m_ibl find @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id] at=45u
+meas tran m_ibl find i(v.xtop.xldo.vibl) at=45u
 let ibias_ua = m_ibl / ibl_units * 1e6
 print ibias_ua
 if abs(m_vsettled - vout_nom) > vout_tol | ibias_ua < ibias_half * 1e6 | m_ready_end < vhalf

@@ -4,7 +4,7 @@ BRUMA wake-up, power-down and second wake, whole circuit
 .model bruma_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 .include $ROOT/benches/bruma_bench.inc
 .include $ROOT/cells/bruma_core.spice
-.include $ROOT/cells/bruma_ldo.spice
+.include $ROOT/benches/bruma_ldo_probe.inc
 .include $ROOT/cells/bruma.spice
 .csparam vhalf={vdd/2}
 
@@ -33,7 +33,7 @@ RLOAD vout 0 {1.4/iload}
 CLOAD vout 0 {cload}
 
 .control
-save vout ready en xtop.ss_en @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id]
+save vout ready en xtop.ss_en v.xtop.xldo.vibl#branch
 tran 1n 25u 0 2n
 meas tran m_en1 when v(en)=vhalf rise=1
 meas tran m_en2 when v(en)=vhalf rise=2
@@ -50,7 +50,7 @@ meas tran m_ven1 find v(vout) when v(en)=vhalf rise=1
 meas tran m_ven2 find v(vout) when v(en)=vhalf rise=2
 meas tran m_pre1 max v(vout) from=$&m_en1 to=$&m_ss1
 meas tran m_pre2 max v(vout) from=$&m_en2 to=$&m_ss2
-meas tran m_ibl find @m.xtop.xldo.xpass.xmb0.msky130_fd_pr__nfet_01v8[id] at=25u
+meas tran m_ibl find i(v.xtop.xldo.vibl) at=25u
 let ibias_ua = m_ibl / ibl_units * 1e6
 print ibias_ua
 

@@ -109,11 +109,4 @@ XMOP2 SHORT_N GOOD VIN VIN sky130_fd_pr__pfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 a
 XMON3 VGOOD SHORT_N VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMOP3 VGOOD SHORT_N VIN VIN sky130_fd_pr__pfet_01v8 L=0.5 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* WIRE LOAD ESTIMATES
-CWTAP TAP VSS 5f
-CWREF VREF VSS 5f
-CWSTAGE1 STAGE1 VSS 3f
-CWSTAGE2 STAGE2 VSS 3f
-CWGOOD VGOOD VSS 10f
-
 .ends

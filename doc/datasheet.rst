@@ -22,7 +22,9 @@ against Cs puts the sense pole at 3.8 to 5.9 MHz (f_inj of the model fit), below
 of the plan at tt, ss_cold and ss_hot. Its six sense bias units take 12 uA. The release
 boost bruma_boost compares FB with VREF_SS through an offset pair whose loads sit on VOUT, and
 once the output is about 28 mV high it pulls the PMOS mirror's gate down, so the mirror drives
-PG toward VIN. Its 2 uA tail is a unit of the bleed. The amplifier's cascodes wait for SS_EN,
+PG toward VIN. Its tail is four units of the bleed mirror, and a diode on its output node makes
+the boost device a current mirror of the pair's excess current, so the boost lets go as soon as
+the output falls back through its threshold. The amplifier's cascodes wait for SS_EN,
 so the gate pull-up owns PG while the bias starts.
 
 Block diagram
@@ -32,7 +34,7 @@ Block diagram
 
    VREF --> bruma_pwr --VREF_SS--> INN -+
                                         +-- bruma_ea --PG--+--> bruma_pass --+--> VOUT
-   FB (divider in bruma_pass) ----> INP -+     ^   ^        +--- bruma_comp --+
+   FB (divider in bruma_fb) ------> INP -+     ^   ^        +--- bruma_comp --+
    VIN --> bruma_src (Cs) --FOLDN--------------+   |
    FB, VREF_SS, VOUT --> bruma_boost --mirror gate-+
    bruma_bias --> bias currents of bruma_ea, bruma_src and the bleed
@@ -40,9 +42,9 @@ Block diagram
    VIN, VREF, EN --> bruma_uvlo --VGOOD--+
    EN, CLK --> AND ---------------+--> bruma_seq --> buffers --> BIAS_EN, SS_EN, SS_DONE, READY
 
-bruma_bias, bruma_ea, bruma_src, bruma_boost and bruma_comp form the drawn core. bruma_pass,
-bruma_pwr, bruma_por and bruma_uvlo are transistor-level schematics, and bruma_seq is
-synthesisable SystemVerilog.
+bruma_bias, bruma_ea, bruma_src, bruma_boost and bruma_comp form the drawn core. bruma_pass
+(the pass device and the bleed), bruma_fb (the divider and Cf), bruma_pwr, bruma_por and
+bruma_uvlo are drawn leaves, and bruma_seq is synthesisable SystemVerilog.
 
 Pins
 ----
@@ -561,50 +563,116 @@ one pole, so its PSRR at 1 MHz reads 9 to 17 dB below the transistors'.
 Area
 ----
 
-The drawn core measures 231 by 141 um (32,492 um2), of which Cc takes 59 by 59 um and Cs
-67 by 67 um. The rest of the macro is not drawn. Its area below is an estimate from the device sizes of the schematics
-and from the flow's die for the sequencer, with the capacitors placed beside the circuits rather
-than over them.
+The core and the five analog leaves are drawn. The macro is not assembled yet, so its area below
+adds the drawn blocks' boxes, the flow's die for the sequencer and an estimate of the spacing.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
+     - Size (um)
      - Area (um2)
-     - Basis
    * - Core (bias, error amplifier, injector, boost, Cc, Cs and Rz)
-     - 32,492
-     - drawn, from the layout
-   * - Pass device
-     - about 2,200
-     - 280 fingers of 5 by 0.25 um at 0.7 um pitch in four rows, with a tap ring
-   * - Divider, feedforward capacitor and bleed
-     - about 700
-     - four 0.69 by 73 um res_high_po strips, a 10 by 10 um MIM, ten 1 by 2 um NMOS
-   * - Power-down network
-     - about 2,000
-     - 37 by 37 um soft-start MIM, two 0.35 by 95 um res_high_po strips, switches
-   * - Power-on reset
-     - about 1,600
-     - 36 by 36 um delay MIM and inverters
-   * - VIN-good comparator
-     - about 3,200
-     - 52 res_high_po strips of 0.35 by 50 um at about 1 um pitch, and 24 small transistors
-   * - Sequencer
+     - 216.0 by 140.6
+     - 30,371
+   * - bruma_pass (pass device and bleed)
+     - 29.1 by 51.0
+     - 1,487
+   * - bruma_fb (divider and Cf)
+     - 90.7 by 14.9
+     - 1,355
+   * - bruma_pwr (power-down network)
+     - 44.6 by 67.4
+     - 3,004
+   * - bruma_por (power-on reset)
+     - 51.4 by 48.8
+     - 2,508
+   * - bruma_uvlo (VIN-good comparator)
+     - 62.3 by 70.9
+     - 4,412
+   * - Sequencer, the flow's die with 105 cells (1,490 um2), from ``make flow`` on the RTL with VGOOD
+     - 63.6 by 63.6
      - 4,046
-     - the flow's die, 63.6 by 63.6 um, with 105 cells (1,490 um2), from ``make flow`` on the
-       RTL with VGOOD
-   * - Spacing between the blocks
-     - about 5,100
-     - 10% of the total
-   * - Macro
-     - about 51,400
+   * - Spacing between the blocks, estimated at 10% of the total
      -
+     - about 5,200
+   * - Macro, estimate
+     -
+     - about 52,400
 
-The sequencer's new VGOOD path took its die from 50.7 to 63.6 um on a side, and with the
-comparator the estimate is above 50,000 um2. The flow's utilisation of 30% and the comparator's
-1 MOhm bias resistor (20 of its 52 strips) are the places where area can be won back when the
-macro is assembled.
+Each drawn figure is the block's bounding box in its GDS (signoff's CELL.area_um2 in
+signoff/bruma_core.toml and signoff/bruma_blocks.toml). The leaves came out 3,100 um2 larger
+than their schematic estimates, and the core 2,100 um2 smaller once the release boost's NMOS
+moved beside its loads. The estimate stands above the macro's 50,000 um2 goal. The sequencer's
+die at the flow's 30% utilisation, the comparator's 1 MOhm bias resistor (20 of its 54 strips)
+and the power-down network's soft-start MIM beside its switches are where area can be won back
+when the macro is assembled.
+
+Pass leaf load path
+~~~~~~~~~~~~~~~~~~~
+
+Every conductor from the leaf's VIN port to the sources and from the drains to its VOUT port is
+sized for 10 mA at the kit's DC current limits for 90 C, twice the load, and the IR drop at 5 mA
+is estimated from the kit's sheet and cut resistances. layout/bruma_pass.py prints the table,
+and tests/test_pass_layout.py fails if an item falls under its current or a side passes 5 mV.
+The figures are the script's estimate, not an extraction, because extraction is capacitance only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item, one side
+     - Size
+     - Current (mA)
+     - Limit at 90 C (mA)
+     - IR at 5 mA (mV)
+   * - VIN or VOUT bus, met3 and met4
+     - 2.90 um
+     - 10
+     - 19.7
+     - 0.96 (VIN), 0.85 (VOUT)
+   * - Bus via3
+     - 749 (VIN), 868 (VOUT) cuts
+     - 10
+     - 360, 417
+     - 0.02
+   * - Source or drain strip, met2 to met4, one of 7
+     - 2.30 um
+     - 1.43
+     - 6.44
+     - 0.08
+   * - Strip via2 and via3
+     - 270 cuts each
+     - 1.43
+     - 129.6
+     - 0.02
+   * - Column via1, one of 140
+     - 7 cuts
+     - 0.071
+     - 2.03
+     - 0.02
+   * - Column met1
+     - 0.26 um
+     - 0.071
+     - 0.73
+     - 0.05
+   * - Column mcon
+     - 13 cuts
+     - 0.071
+     - 4.68
+     - 0.03
+   * - Column li1 and licon
+     - 0.17 um, 14 cuts
+     - 0.071
+     - no kit limit
+     - 1.53
+   * - Total
+     -
+     -
+     -
+     - 2.71 (VIN), 2.60 (VOUT), at most 5
+
+The gate is fed from both ends of every row, and the script's estimate of its RC corner is
+8.7 GHz (6.1 Ohm and 3.0 pF), far above the 200 MHz of the plan.
 
 Curves
 ------
@@ -637,7 +705,17 @@ injection's phase and the loop's own rejection meet, and the model's one-pole in
 
 .. figure:: bruma_core_layout.png
 
-   The drawn core, 231 by 141 um, with Cc (top right) and Cs under it (doc/plot_layout.py).
+   The drawn core, 216 by 141 um, with Cc (top right) and Cs under it (doc/plot_layout.py).
+
+.. figure:: bruma_pass_layout.png
+
+   The pass leaf, 29 by 51 um: seven rows of 40 fingers between the VIN bus (left) and the VOUT
+   bus (right), the bleed below, PG and IBL pins at the bottom (doc/plot_layout.py).
+
+.. figure:: bruma_leaves_layout.png
+
+   bruma_fb, bruma_pwr, bruma_por and bruma_uvlo from the left, on one scale
+   (doc/plot_layout.py).
 
 Open items
 ----------

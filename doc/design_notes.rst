@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each note is a failure met while the first cut, the second revision or the VIN-good READY was
-designed, with its cause and the fix. Figures of the first cut come from block benches on the schematic, at the
+Each note is a failure met while the first cut, the second revision, the VIN-good READY or the
+drawn leaves were designed, with its cause and the fix. Figures of the first cut come from block benches on the schematic, at the
 corner named. Figures of the second revision name their source (schematic or extracted core)
 and come from `signoff sim` runs of one bench at the corner named, on the commits of this
 revision.
@@ -315,3 +315,83 @@ it released after VIN had reached 1.65 V, and READY rose at 120.8 us, 20 us afte
 The deck first ended at 106 us, before that READY, and then at 125 us, 4 us after it. It now
 holds VIN until 135 us.
 
+
+Drawn leaves
+------------
+
+The pass device, the divider, the power-down network, the power-on reset and the VIN-good
+comparator are drawn as leaves of their own, each signed off in signoff/bruma_blocks.toml and
+simulated as its extraction in every bench of signoff/bruma.toml. Figures below come from
+``signoff sim`` runs of one bench while the leaves were drawn, with the core extracted; each
+names whether the leaves were schematics or extractions.
+
+**Release dip.** With 100 pF, the output fell 51 mV below its settled 1.4007 V at ff_hot about
+0.15 us after the load-release peak (step bench, extracted core, schematic leaves; 41 mV at tt
+and ss_hot, 26 mV at ss_cold). A trace of PG, the mirror's gate and TRIP at ff_hot showed the
+cause. The output peaked at 1.4325 V at 31.0 us, when the load reached 0.1 mA, and fell back
+through the boost's threshold (about 1.429 V) within 10 ns. TRIP stayed at 0.72 V until
+31.05 us, because near its threshold the offset pair steers only a few per cent of its 2 uA into
+TRIP's 50 fF (half of it wiring), so the boost kept the mirror's gate 40 mV low and drove PG on
+to 1.471 V, 82 mV above its 0.1 mA value of 1.389 V. The pass device was cut off, and the output
+fell at the bleed and load current into 100 pF until the amplifier brought PG back to 1.37 V at
+31.2 us, linearly and at about 0.9 V/us. With 0 pF the peak passes before PG overshoots, and the
+dip stays under 4 mV. The schematic core gave 23 mV at ff_hot, so the extracted wiring on TRIP
+and on the pair's diode node doubled the lag. Attempts, worst dip and highest release peak
+on the extracted core, schematic leaves:
+
+- Two and three tail units (bleed units moved from bruma_pass): 44.1 and 38.8 mV at ff_hot,
+  100 pF, with the peak up to 1.439 V there. More current alone is not enough.
+- The offset pair's FB device at W = 4.5 um, so the boost acts earlier: 55.0 mV, peak 1.419 V at
+  ff_hot. An earlier trip holds PG high for longer.
+- A diode-connected NMOS (XMK, W = 0.42 um, L = 0.5 um) on TRIP, so that the boost device XMB
+  mirrors the pair's excess current and TRIP never swings to 0.7 V: the lag is gone. With XMB
+  at W = 2 um the dip was 18.6 mV at ff_hot but the peak reached 1.482 V at ss_hot, 0 pF. With
+  three tail units, XMB at W = 8, 12, 16 and 24 um gave dips of 21.5, 23.9, 26.3 and 30.9 mV
+  (ff_hot, 100 pF) and peaks of 1.4645, 1.4596, 1.4570 and 1.4549 V (ss_hot, 0 pF).
+- Kept: XMK, XMB at W = 12 um in two fingers, and four tail units (three bleed units moved out
+  of bruma_pass): 22.6 mV and 1.4588 V. On the drawn leaves the step bench gives a dip of at most
+  22.3 mV (ff_hot, 100 pF) and a peak of at most 1.4585 V (ss_hot, 0 pF).
+
+The fix costs no DC current. The four tail units run in triode with TAIL at 67 mV and carry
+1.05 uA each at tt (operating point, schematic), so the bleed from VOUT is 16.4 uA at tt
+against 20.2 uA before. The core's boost NMOS moved beside the boost's loads, which shortens
+TRIP and made the core 15 um narrower (30,371 um2, was 32,492 um2).
+
+**Device probes in the macro decks.** The wake, iq, pd, porwake, ramp and brownout decks read the
+bias current at the bleed reference diode inside bruma_pass, and the loop bench read gm2 and
+the pass capacitances at the pass device. Magic renumbers extracted devices, so both probes
+would name nothing. The macro decks now include benches/bruma_ldo_probe.inc, bruma_ldo with a
+0 V source in series with IBL between the core and the pass leaf, and a test fails if that copy
+and cells/bruma_ldo.spice differ in anything else. The loop bench reads the pole estimates from
+a schematic copy of the pass device whose gate and drain follow PG and VOUT through ideal
+buffers.
+
+**280 fingers in every macro deck.** The wake bench at tt, 5 mA, 100 pF took 381 s with the pass
+leaf's 280 extracted fingers, 345 s with the pass leaf alone extracted, and 169 s with every leaf
+but the pass extracted. The pass leaf is therefore simulated and signed off on its extraction with
+each transistor's fingers merged (scripts/merge_fingers.py, every capacitor kept), and the same
+run took 181 s.
+
+**Bleed fit of the model.** The model's bleed came from bruma_pass alone, which left out the boost's
+tail once it held four units. The fit deck now feeds IBL from a running core with its pair
+balanced, so the tail counts with the bleed (i_bleed 16.4 uA at tt, was 20.2 uA).
+
+Layout failures of the leaves, each gone from the DRC and LVS of signoff/bruma_blocks.toml:
+
+- Pass leaf, via.5a (287 places in KLayout, 1,148 in Magic): the met1 column over each source and
+  drain stopped 0.04 um inside the diffusion, so the end via1 lacked its met1 enclosure on two
+  adjacent sides. The columns now run the full height of the diffusion.
+- Divider, met3 minimum area (m3.6): ResistorChain puts a via stack to met3 at both ends of each
+  body, and the stacks that carry no wire were isolated met3 of 0.12 um2. bruma_fb draws its
+  strips with met1 pads alone and a stack only where a wire leaves.
+- VIN-good comparator, LVS: the schematic still held its wire-load estimates, which are ideal
+  capacitors. They were removed, because the extraction carries the wiring (STAGE1 and STAGE2 now
+  carry about 40 fF each against 3 fF estimated).
+- VIN-good comparator, area: with its spines beside the resistor array the leaf was 4,972 um2.
+  The spines moved beside the device rows, and it is 4,412 um2.
+- Power-on reset block bench: near 0 V the output inverters have no gain and POR_N sits near
+  half of VIN, so the first search found its crossing at the first time point. The search now
+  starts once POR_N has fallen below a quarter of VIN (0.22 to 0.73 V of VIN over the corners,
+  extraction).
+- A fb_ratio bench whose deck never used the supply parameter stopped the run. The row carries
+  the reason, because the divider has no supply pin.

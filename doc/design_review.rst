@@ -5,8 +5,9 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 concrete cases by hand and ran no simulation. A second reading of the plan added cases C1 to
 C3. The plan for the drawn core, the model and the logic had its own review, whose findings
 are D1 to D5, and the plan of the second revision another, whose findings are E1 to E5, with
-Em1 to Em4 for its minor findings on the VIN-good comparator. The table keeps each finding in
-our own terms, with the run or test that covers it now.
+Em1 to Em4 for its minor findings on the VIN-good comparator. The plan for the drawn macro had a
+fourth review, whose findings are F1 to F5, with Fm1 and Fm2 for its minor findings. The table
+keeps each finding in our own terms, with the run or test that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +228,61 @@ our own terms, with the run or test that covers it now.
      - None in the circuit. The datasheet and the README state that VREF must be valid for
        READY to mean anything.
      - Not simulated.
+   * - F1
+     - Probes into devices of bruma_pass name nothing once the leaf is drawn, because Magic
+       renumbers extracted devices, so the loop and the whole-macro benches would print no
+       figure.
+     - serious
+     - No deck probes a device inside a drawn leaf. The macro decks read the bias from a 0 V
+       source in series with IBL, and the loop bench reads its pole estimates from a schematic
+       copy of the pass device at the same operating point.
+     - Every row of signoff/bruma.toml on the drawn leaves. benches/bruma_ldo_probe.inc holds
+       the source; tests/test_ldo_probe.py fails if it differs from cells/bruma_ldo.spice in
+       anything else, if a macro deck probes a device, or if the loop bench's copy differs from
+       the pass device.
+   * - F2
+     - A 10 to 90% rise of VREF_SS within 1 us would start the output at about 1.8 times the
+       amplifier's slew rate.
+     - serious
+     - The row holds what the bypass needs: VREF_SS within 0.5% of VREF 5.12 us after SS_EN,
+       through 10 kOhm. wake_peak bounds the fast side.
+     - pwr_ss_error row of signoff/bruma_blocks.toml on the extracted bruma_pwr at every corner
+       (benches/pwr_ss.sp).
+   * - F3
+     - A mismatch row on the divider's ratio could not pass at the kit's mismatch and could not
+       see the layout.
+     - serious
+     - The leaf's row is the nominal ratio on the extraction, within 0.05% of 0.5, which catches
+       a unit drawn at another length. The divider's mismatch stays in dropout_mismatch.
+     - fb_ratio row of signoff/bruma_blocks.toml at every corner; the planted fault
+       fb_unit_length (one unit drawn 1 um short in layout/bruma_fb.py, which LVS passes) fails
+       it.
+   * - F4
+     - A power-on reset row of 1.10 to 1.35 V on a 10 us ramp failed by construction.
+     - serious
+     - POR_N low until VIN passes 1.0 V on a 1 ms ramp, the logic's lowest working supply. The
+       fast ramp stays with por_wake.
+     - por_release row of signoff/bruma_blocks.toml on the extracted bruma_por at every corner
+       (benches/por_release.sp); por_wake in signoff/bruma.toml.
+   * - F5
+     - The CPU budget mixed run times taken on a busy machine with one taken alone.
+     - serious
+     - Run times on an idle machine with each bench's CPU-s, and the pass leaf on a merged-finger
+       netlist if its fingers slow the macro decks by more than half.
+     - benches/run_times.rst. The 280 extracted fingers took the wake bench from 169 to 381 s at
+       tt, so the pass leaf is simulated on its extraction with merged fingers
+       (scripts/merge_fingers.py, 181 s).
+   * - Fm1
+     - The macro's wake row read only READY's time and the output's error, so coupling from the
+       enables to PG and INP on the macro's wiring would go unseen.
+     - minor
+     - macro_wake powers down after READY and holds the peak over the run to 1.47 V.
+     - Not yet built: the macro's assembly and its macro_wake row.
+   * - Fm2
+     - The area budget of 45,000 um2 was already spent, and MIM cannot go over the pass leaf's
+       straps.
+     - minor
+     - A macro budget of 50,000 um2, and a smaller core as a goal of its own.
+     - Not yet built: the macro's area goal. The leaves' areas are in signoff/bruma_blocks.toml
+       (12,767 um2 in all) and the core is 30,371 um2.
+

@@ -127,12 +127,15 @@ def injector_switches():
 # RELEASE BOOST
 
 def boost_nmos():
-    """Tail, the offset pair (W 4 on FB, 5.5 on REF) and the device that pulls MIRROR down."""
+    """Tail, the offset pair (W 4 on FB, 5.5 on REF), the TRIP diode and the device that pulls MIRROR down."""
+    tail = ("IBL", 2, False)
+    trip = ("TRIP", 0.5, False)
     return [
-        Stack("n", 1, ["BTAIL", "VSS"], [("IBL", 2, False)]),
+        Stack("n", 1, ["BTAIL", "VSS", "BTAIL", "VSS", "BTAIL"], [tail] * 4),
         Stack("n", 4, ["BDIODE", "BTAIL"], [("INP", 1, False)]),
         Stack("n", 5.5, ["TRIP", "BTAIL"], [("INN", 1, False)]),
-        Stack("n", 2, ["MIRROR", "VSS"], [("TRIP", 0.5, False)]),
+        Stack("n", 0.42, ["TRIP", "VSS"], [trip]),
+        Stack("n", 6, ["MIRROR", "VSS", "MIRROR"], [trip, trip]),
     ]
 
 
@@ -165,13 +168,16 @@ def draw(path):
     plan.row([(BIAS_X, Section("n", "VSS", [pair, pair, pair])),
               (EA_X, Section("n", "VSS", [second_sink]))])
     plan.row([(BIAS_X, Section("n", "VSS", beta_multiplier() + nmos_switches[3:4])),
-              (EA_X, Section("n", "VSS", nmos_switches[4:] + amplifier_cascodes() + [hold_n, switch]
-                             + boost_nmos()))])
+              (EA_X, Section("n", "VSS", nmos_switches[4:] + amplifier_cascodes() + [hold_n, switch]))])
     plan.row([(BIAS_X, Section("n", None, [ResistorChain(0.35, 36, 5, ["rs", "VSS"])])),
               (EA_X, Section("p", "TAIL", input_pair()))])
+    # The boost's NMOS sit beside its loads, so that TRIP and its diode node stay short
+    loads_section = Section("p", "OUT", [boost_loads()])
+    loads_x = EA_X + tail_section.width + WELL_GAP
     plan.row([(BIAS_X, Section("p", "VIN", [first_mirror, second_mirror, hold_p])),
               (EA_X, tail_section),
-              (EA_X + tail_section.width + WELL_GAP, Section("p", "OUT", [boost_loads()]))])
+              (loads_x, loads_section),
+              (loads_x + loads_section.width + WELL_GAP, Section("n", "VSS", boost_nmos()))])
     plan.row([(BIAS_X, Section("p", "VIN", [third_mirror] + pmos_switches)),
               (EA_X, Section("p", "VIN", [mirror, positive, negative, diode_p]))])
 

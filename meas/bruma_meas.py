@@ -221,6 +221,16 @@ def undershoot(time, value, t_before, t_start, t_end):
     return before - float(np.min(value[window]))
 
 
+def dip_below_settled(time, value, t_start, t_end, settle_start, settle_end):
+    """Mean over [settle_start, settle_end] less the lowest value over [t_start, t_end]."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= t_start < t_end <= time[-1] or not time[0] <= settle_start < settle_end <= time[-1]:
+        raise MeasureError("dip window is outside the record")
+    settled = float(np.mean(value[(time >= settle_start) & (time <= settle_end)]))
+    return settled - float(np.min(value[(time >= t_start) & (time <= t_end)]))
+
+
 def peak_after(time, value, t_start):
     """Highest value from t_start to the end of the record."""
     time = np.asarray(time, dtype=float)

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np  # noqa: E402
 
-from meas.bruma_meas import (MeasureError, corner_frequency, gain_at, gain_margin_db,  # noqa: E402
+from meas.bruma_meas import (MeasureError, corner_frequency, dip_below_settled, gain_at, gain_margin_db,  # noqa: E402
                              integrated_noise, peak_after, phase_margin, psrr_db, read_wrdata,
                              settling_time, tian_loop_gain, undershoot, worst_psrr_db)
 
@@ -59,6 +59,9 @@ def step(folder):
         "settle_us": settling_time(time[high], vout[high], 20e-6, final, 0.01 * final) * 1e6,
         "overshoot_mv": undershoot(time, -vout, 29.9e-6, 30e-6, 40e-6) * 1e3,
         "release_peak_v": peak_after(time, vout, 30e-6),
+        # the lowest output from the start of the fall to 3 us after its end, below
+        # the output settled at 0.1 mA over the record's last microsecond
+        "release_dip_mv": dip_below_settled(time, vout, 30e-6, 34e-6, 39e-6, 40e-6) * 1e3,
     }
 
 

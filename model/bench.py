@@ -49,7 +49,8 @@ VIN_T vin_t 0 {vdd}
 VREFS_T vrefs_t 0 0.7
 RREF_T vrefs_t vref_t 10k
 XCORE_T vin_t 0 vin_t vin_t vin_t fb_ea_t vref_ss_t pg_t vout_t ibl_t bruma_core
-XPASS_T vin_t 0 pg_t vout_t fb_t ibl_t bruma_pass
+XPASS_T vin_t 0 pg_t vout_t ibl_t bruma_pass
+XFB_T vout_t 0 fb_t bruma_fb
 XPWR_T vin_t 0 pg_t vout_t vref_t vref_ss_t vin_t vin_t bruma_pwr
 VPROBE_T fb_ea_t fb_t DC 0 AC 1
 IPROBE_T 0 fb_t DC 0 AC 0
@@ -60,7 +61,8 @@ VIN_O vin_o 0 1.65
 VREFS_O vrefs_o 0 0.7
 RREF_O vrefs_o vref_o 10k
 XCORE_O vin_o 0 vin_o vin_o vin_o fb_o vref_ss_o pg_o vout_o ibl_o bruma_core
-XPASS_O vin_o 0 pg_o vout_o fb_o ibl_o bruma_pass
+XPASS_O vin_o 0 pg_o vout_o ibl_o bruma_pass
+XFB_O vout_o 0 fb_o bruma_fb
 XPWR_O vin_o 0 pg_o vout_o vref_o vref_ss_o vin_o vin_o bruma_pwr
 ILOAD_O vout_o 0 5m
 """,

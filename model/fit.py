@@ -44,7 +44,8 @@ VREFS_R vrefs_r 0 DC 0.7 AC 0
 RREF_R vrefs_r vref_r 10k noisy=0
 XCORE_R vin_r 0 vin_r vin_r vin_r fb_r vref_ss_r pg_r vout_r ibl_core_r bruma_core
 VIBL_R ibl_core_r ibl_r 0
-XPASS_R vin_r 0 pg_r vout_r fb_r ibl_r bruma_pass
+XPASS_R vin_r 0 pg_r vout_r ibl_r bruma_pass
+XFB_R vout_r 0 fb_r bruma_fb
 XPWR_R vin_r 0 pg_r vout_r vref_r vref_ss_r vin_r vin_r bruma_pwr
 ILOAD_R vout_r 0 5m
 """
@@ -126,35 +127,46 @@ VIN_A1 vin_a1 0 {vdd}
 VPG_A1 pg_a1 0 DC 1.2 AC 1
 VOUT_A1 out_a1 0 1.4
 IIBL_A1 vin_a1 ibl_a1 2u
-XPASS_A1 vin_a1 0 pg_a1 out_a1 fb_a1 ibl_a1 bruma_pass
+XPASS_A1 vin_a1 0 pg_a1 out_a1 ibl_a1 bruma_pass
+XFB_A1 out_a1 0 fb_a1 bruma_fb
 VIN_A2 vin_a2 0 {vdd}
 VPG_A2 pg_a2 0 1.2
 VOUT_A2 out_a2 0 DC 1.4 AC 1
 IIBL_A2 vin_a2 ibl_a2 2u
-XPASS_A2 vin_a2 0 pg_a2 out_a2 fb_a2 ibl_a2 bruma_pass
+XPASS_A2 vin_a2 0 pg_a2 out_a2 ibl_a2 bruma_pass
+XFB_A2 out_a2 0 fb_a2 bruma_fb
 VIN_A3 vin_a3 0 DC {vdd} AC 1
 VPG_A3 pg_a3 0 1.2
 VOUT_A3 out_a3 0 1.4
 IIBL_A3 vin_a3 ibl_a3 2u
-XPASS_A3 vin_a3 0 pg_a3 out_a3 fb_a3 ibl_a3 bruma_pass
+XPASS_A3 vin_a3 0 pg_a3 out_a3 ibl_a3 bruma_pass
+XFB_A3 out_a3 0 fb_a3 bruma_fb
 
 * DIVIDER
 * Pass device off and bleed off, tap held while the output is driven and the reverse
 VIN_D vin_d 0 {vdd}
 VOUT_D1 out_d1 0 DC 1.4 AC 1
 VFB_D1 fb_d1 0 0.7
-XPASS_D1 vin_d 0 vin_d out_d1 fb_d1 0 bruma_pass
+XPASS_D1 vin_d 0 vin_d out_d1 0 bruma_pass
+XFB_D1 out_d1 0 fb_d1 bruma_fb
 VOUT_D2 out_d2 0 1.4
 VFB_D2 fb_d2 0 DC 0.7 AC 1
-XPASS_D2 vin_d 0 vin_d out_d2 fb_d2 0 bruma_pass
+XPASS_D2 vin_d 0 vin_d out_d2 0 bruma_pass
+XFB_D2 out_d2 0 fb_d2 bruma_fb
 
 * BLEED
-* With and without its reference current, pass device off, tap free
+* With and without its reference current, pass device off, tap free. A running
+* core feeds IBL, so that the release boost's tail, drawn from OUT with its
+* pair balanced, counts with the pass leaf's bleed units.
 VOUT_B1 out_b1 0 1.4
-IIBL_B1 vin_d ibl_b1 2u
-XPASS_B1 vin_d 0 vin_d out_b1 fb_b1 ibl_b1 bruma_pass
+VREF_B ref_b 0 0.7
+VPG_B pg_b 0 {vdd}
+XCORE_B vin_d 0 vin_d vin_d vin_d ref_b ref_b pg_b out_b1 ibl_b1 bruma_core
+XPASS_B1 vin_d 0 vin_d out_b1 ibl_b1 bruma_pass
+XFB_B1 out_b1 0 fb_b1 bruma_fb
 VOUT_B2 out_b2 0 1.4
-XPASS_B2 vin_d 0 vin_d out_b2 fb_b2 0 bruma_pass
+XPASS_B2 vin_d 0 vin_d out_b2 0 bruma_pass
+XFB_B2 out_b2 0 fb_b2 bruma_fb
 """
 
 COMPENSATION = """
@@ -274,7 +286,7 @@ FIT_POINT_SOURCES = [
     ("vinp_p", "inp_plus"), ("vinp_m", "inp_minus"),
     *[(f"vpg_a{k}", "pg_dc") for k in "123"],
     *[(f"vout_a{k}", "vout_dc") for k in "123"],
-    *[(f"iibl_{k}", "ibl_i") for k in ("a1", "a2", "a3", "b1")],
+    *[(f"iibl_{k}", "ibl_i") for k in ("a1", "a2", "a3")],
     ("vout_d1", "vout_dc"), ("vout_d2", "vout_dc"), ("vfb_d1", "fb_dc"), ("vfb_d2", "fb_dc"),
     ("vout_b1", "vout_dc"), ("vout_b2", "vout_dc"),
     *[(f"vpg_w{k}", "pg_dc") for k in "123"],
@@ -285,7 +297,8 @@ FIT_POINT_SOURCES = [
 CURVE = """
 VIN_L{k} vin_l{k} 0 {{vdd}}
 VOUT_L{k} out_l{k} 0 {{vdd-{vsd}}}
-XPASS_L{k} vin_l{k} 0 pg_l out_l{k} fb_l{k} 0 bruma_pass
+XPASS_L{k} vin_l{k} 0 pg_l out_l{k} 0 bruma_pass
+XFB_L{k} out_l{k} 0 fb_l{k} bruma_fb
 """
 
 CURVES = """BRUMA pass device curves and bias start-up
@@ -310,7 +323,8 @@ VHOLD_S pg_s 0 {pg_dc}
 VOUT_S out_s pg_s {out_pg}
 VIBL_S ibl_s ibl_load_s 0
 VLOAD_S out_load_s 0 {vout_dc}
-XPASS_S vin_s 0 vin_s out_load_s fb_load_s ibl_load_s bruma_pass
+XPASS_S vin_s 0 vin_s out_load_s ibl_load_s bruma_pass
+XFB_S out_load_s 0 fb_load_s bruma_fb
 
 .control
 dc vpg_l {pg_low} {pg_high} {pg_step}

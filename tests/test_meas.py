@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from meas.bruma_meas import (MeasureError, corner_frequency, gain_at, gain_margin_db, integrated_noise,  # noqa: E402
+from meas.bruma_meas import (MeasureError, corner_frequency, dip_below_settled, gain_at, gain_margin_db, integrated_noise,  # noqa: E402
                              peak_after, phase_margin, psrr_db, read_wrdata, settling_time, tian_loop_gain,
                              undershoot, worst_psrr_db)
 
@@ -271,3 +271,12 @@ def test_corner_of_two_poles_is_the_lower_one_shifted():
 def test_corner_missing_fails():
     with pytest.raises(MeasureError, match="never falls"):
         corner_frequency(FREQ, np.ones_like(FREQ), 1e3)
+
+
+def test_dip_below_settled():
+    time = np.linspace(0, 10e-6, 1001)
+    value = 1.4 + 0.03 * np.exp(-((time - 3e-6) / 0.2e-6) ** 2) - 0.02 * np.exp(-((time - 4e-6) / 0.2e-6) ** 2)
+    assert dip_below_settled(time, value, 2e-6, 6e-6, 9e-6, 10e-6) == pytest.approx(0.02, rel=0.01)
+    assert dip_below_settled(time, value, 2e-6, 3.5e-6, 9e-6, 10e-6) == pytest.approx(0.0, abs=1e-4)
+    with pytest.raises(MeasureError):
+        dip_below_settled(time, value, 2e-6, 6e-6, 9e-6, 11e-6)

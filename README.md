@@ -11,7 +11,7 @@ READY means that the output is good. It is the sequencer's count and VGOOD, the 
 ```
  VREF --> bruma_pwr --VREF_SS--> INN -+
                                       +-- bruma_ea --PG--+--> bruma_pass --+--> VOUT
- FB (divider in bruma_pass) ----> INP -+     ^   ^        +--- bruma_comp --+
+ FB (divider in bruma_fb) ------> INP -+     ^   ^        +--- bruma_comp --+
  VIN --> bruma_src (Cs) --FOLDN--------------+   |
  FB, VREF_SS, VOUT --> bruma_boost --mirror gate-+
  bruma_bias --> bias currents of bruma_ea, bruma_src and the bleed
@@ -27,7 +27,8 @@ READY means that the output is good. It is the sequencer's count and VGOOD, the 
 | cells/bruma_src.spice | Supply-ripple injector: Cs from VIN into FOLDN through an enable switch, and its sense bias units |
 | cells/bruma_boost.spice | Load-release boost: an offset comparator of FB against VREF_SS on OUT that pulls the mirror's gate |
 | cells/bruma_comp.spice | Rz in series with Cc, VOUT to PG |
-| cells/bruma_pass.spice | Pass device, 1:1 divider with a feedforward MIM, 18 of the 20 uA bleed |
+| cells/bruma_pass.spice | Pass device and 12 of the 16.4 uA bleed (the release boost's tail draws the rest) |
+| cells/bruma_fb.spice | 1:1 divider of four res_high_po units with a feedforward MIM |
 | cells/bruma_pwr.spice | Gate pull-up, VOUT pull-down, soft-start with its series switch, bypass and discharge |
 | cells/bruma_por.spice | VIN power-on reset |
 | cells/bruma_uvlo.spice | VIN-good comparator: a 32-unit res_high_po divider of VIN against VREF, hysteresis by a shorted divider unit, biased from EN |
@@ -38,10 +39,26 @@ READY means that the output is good. It is the sequencer's count and VGOOD, the 
 | model/bruma_ldo.va | Verilog-A model of the analog regulator, with model/bruma_ldo_model.spice (the wrapper with the ports of bruma_ldo) and model/fit.py (its block fits) |
 | flow/ | The sequencer through the stock OpenROAD flow on sky130hd, slow and fast corners |
 | layout/bruma_core.py | Layout of bruma_core, with layout/devices.py (transistor stacks, guard rings, poly resistors, MIM capacitors) and layout/plan.py (rows, channels and spines) |
+| layout/bruma_pass.py, bruma_fb.py, bruma_pwr.py, bruma_por.py, bruma_uvlo.py | Layouts of the leaves; bruma_pass.py prints its load path's current and IR budget |
+| scripts/merge_fingers.py | Merges the pass leaf's extracted fingers for the benches |
 
 ## Layout
 
-The core (bias, error amplifier, supply-ripple injector, release boost and compensation) is drawn by layout/bruma_core.py with klayout.db on the kit's layers, and `make layout` writes build/layout/bruma_core.gds. It measures 231 by 141 um (32,492 um2, figure bruma_core.area_um2), of which Cc takes 59 by 59 um and Cs, hung 1.7 um under it, 67 by 67 um. Transistors stand in rows, each row in a guard ring of its own, with a channel of met2 tracks above it. Met3 stubs rise from each device's straps to its tracks, and met4 spines join a net's tracks across channels, to the left of the bias for the nets of the bias alone and to the right of the amplifier for the rest. The input pair is one common-centroid row (ABBA BAAB, three fingers a unit) with a dummy at each end, in a TAIL well with its own ring. The folded sinks, with the injector's six sense bias units among them, and the PMOS mirror are interleaved pair by pair, and the beta multiplier's 1 unit sits between its two groups of four. The release boost's load mirror has a well of its own on OUT. The enables take spines beside IBL and VIN, away from INP and PG. Cc, Cs and Rz sit beside the PG and SENSE spines. doc/bruma_core_layout.png is drawn by doc/plot_layout.py.
+The core (bias, error amplifier, supply-ripple injector, release boost and compensation) is drawn by layout/bruma_core.py with klayout.db on the kit's layers, and `make layout` writes build/layout/bruma_core.gds. It measures 216 by 141 um (30,371 um2, figure bruma_core.area_um2), of which Cc takes 59 by 59 um and Cs, hung 1.7 um under it, 67 by 67 um. Transistors stand in rows, each row in a guard ring of its own, with a channel of met2 tracks above it. Met3 stubs rise from each device's straps to its tracks, and met4 spines join a net's tracks across channels, to the left of the bias for the nets of the bias alone and to the right of the amplifier for the rest. The input pair is one common-centroid row (ABBA BAAB, three fingers a unit) with a dummy at each end, in a TAIL well with its own ring. The folded sinks, with the injector's six sense bias units among them, and the PMOS mirror are interleaved pair by pair, and the beta multiplier's 1 unit sits between its two groups of four. The release boost's load mirror has a well of its own on OUT, with the boost's NMOS beside it. The enables take spines beside IBL and VIN, away from INP and PG. Cc, Cs and Rz sit beside the PG and SENSE spines. doc/bruma_core_layout.png is drawn by doc/plot_layout.py.
+
+The leaves are drawn by a script each, with the same helpers, and `make layout` writes their GDS to build/layout:
+
+| Leaf | Size | Drawn as |
+|---|---|---|
+| bruma_pass | 29.1 by 51.0 um (1,487 um2) | 280 fingers of 5 um in 7 rows of 40 that share source and drain, source and drain strips on met2 to met4 over each row, VIN and VOUT buses of 2.9 um on met3 and met4 down either side, PG into each row from both ends, in a VIN well with its ntap ring; the bleed below the array; a VSS ptap ring around all |
+| bruma_fb | 90.7 by 14.9 um (1,355 um2) | six strips in one row, dummy, XRU1, XRL1, XRL2, XRU2, dummy (A B B A), in a VSS ring, Cf beside |
+| bruma_pwr | 44.6 by 67.4 um (3,004 um2) | switches in one row, RSS in five straight segments, Css below |
+| bruma_por | 51.4 by 48.8 um (2,508 um2) | devices in one row, CD and CY above it |
+| bruma_uvlo | 62.3 by 70.9 um (4,412 um2) | 54 strips under one resistor implant, dummy, the 32 divider units interleaved upper and lower about their centre, dummy, then the 20 bias units; the devices in two rows |
+
+layout/bruma_pass.py prints each strap's width and each cut array's count against its current at the kit's 90 C limits (10 mA, twice the load), and its estimate of the IR drop at 5 mA from the kit's sheet and cut resistances: 2.71 mV from the leaf's VIN port to the sources and 2.60 mV from the drains to its VOUT port, of which 1.49 mV on each side is the licon to the diffusion. tests/test_pass_layout.py fails if an item falls under its current or either drop passes 5 mV. The divider's top is its own VOUT port, which the macro joins to the VOUT pin apart from the pass leaf's drain strap, so that the strap's drop sits inside the loop; here both ports are the net VOUT of bruma_ldo. doc/bruma_pass_layout.png and doc/bruma_leaves_layout.png (bruma_fb, bruma_pwr, bruma_por and bruma_uvlo from the left) are drawn by doc/plot_layout.py.
+
+`signoff run signoff/bruma_blocks.toml` checks the leaves: DRC, LVS and extraction of each, and one row on each leaf alone at every corner (pass_leak, fb_ratio, pwr_ss_error, por_release, uvlo_rise), with a planted fault that draws one divider unit 1 um short, which LVS passes and fb_ratio fails. The pass leaf's 280 extracted fingers made the whole-macro benches twice as slow, so the pass leaf is signed off and simulated on Magic's extraction with each transistor's fingers merged (build/extracted/bruma_pass_merged.spice, every capacitor kept), which `make layout` writes.
 
 `signoff run signoff/bruma_core.toml` checks the drawn core: KLayout's and Magic's DRC with no error, an LVS match and its core_start row on the extraction at every corner. Its run in the clean-clone `.ci/run` of 2026-12-25 ended SIGNOFF PASS.
 
