@@ -75,6 +75,7 @@ wake: setup all
 
 signoff: setup all
 	signoff run signoff/bruma_core.toml
+	signoff run signoff/bruma_blocks.toml
 	signoff run signoff/bruma.toml
 
 # LONG RECORDS

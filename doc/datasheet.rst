@@ -102,23 +102,19 @@ Operating conditions
 
 The corners are tt (tt, 1.80 V, 27 C), ss_cold (ss, 1.65 V, -40 C, high resistors and
 capacitors), ss_hot (ss, 1.65 V, 100 C, high passives) and ff_hot (ff, 1.98 V, 100 C, low
-passives). Mismatch is drawn with 30 fixed seeds at tt in ``signoff run``; the figure runs
-below drew the same number at each corner, one corner a run, and the mismatch rows give the
-worst of those with the tt figure that the sign-off judges beside it.
+passives). Mismatch is drawn with 30 fixed seeds at tt in ``signoff run``.
 
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff sim`` runs of one bench at a time at the four corners on
-commit ab7fa29, called the figure runs here, in which the regulator's transistors simulate the
-core as Magic's extraction. ``.ci/run`` runs the same benches whole in ``signoff run``. The
-wake-up, supply-current, sequencer and flow rows come from the clean-clone ``.ci/run`` on commit
-577e5e2, which added the VIN-good comparator and the sequencer's VGOOD input to the macro. In that
-run every other row gave the figure below within its last digit. Each figure is the worst over the corners tt,
-ss_cold, ss_hot and ff_hot, and its source is one of:
+Every figure below comes from ``signoff run`` of signoff/bruma.toml in the clean-clone
+``.ci/run`` on commit CIRUN, called the CI run here, in which the regulator's transistors
+simulate the core and every drawn leaf as Magic's extraction. Each figure is the worst over the
+corners tt, ss_cold, ss_hot and ff_hot, and its source is one of:
 
-- extraction: the regulator's transistors with the core as Magic's extraction (wiring
-  capacitance included) and bruma_pass, bruma_pwr, bruma_por and the kit cells as schematics;
+- extraction: the regulator's transistors with the core, bruma_pass (its fingers merged),
+  bruma_fb, bruma_pwr, bruma_por and bruma_uvlo as Magic's extractions with their wiring
+  capacitance, and the kit cells as schematics;
 - model: the Verilog-A model fitted at the corner in the same run;
 - RTL: the sequencer's SystemVerilog, in d_cosim or in Icarus;
 - flow: the sequencer routed by the stock OpenROAD flow on sky130hd.
@@ -134,7 +130,7 @@ ss_cold, ss_hot and ff_hot, and its source is one of:
      - Source
    * - Phase margin, 0.1 and 5 mA, 0 to 100 pF
      - at least 45 deg
-     - 52.4 deg
+     - 52.6 deg
      - ff_hot, 0.1 mA, 100 pF
      - extraction
    * - Output noise, 10 Hz to 100 kHz, 5 mA, reference excluded
@@ -144,8 +140,8 @@ ss_cold, ss_hot and ff_hot, and its source is one of:
      - extraction
    * - PSRR at 10 kHz, 5 mA, 0 and 100 pF
      - at least 40 dB
-     - 60.9 dB
-     - ss_cold
+     - 61.4 dB
+     - ss_cold, 0 pF
      - extraction
    * - PSRR at 1 MHz, 5 mA, 0 and 100 pF (stretch)
      - at least 20 dB
@@ -154,7 +150,7 @@ ss_cold, ss_hot and ff_hot, and its source is one of:
      - extraction
    * - Undershoot, 0.1 to 5 mA step with 1 us edges
      - at most 100 mV
-     - 84.9 mV
+     - 86.2 mV
      - ss_hot, 100 pF
      - extraction
    * - Settling to within 1% after that step
@@ -169,8 +165,8 @@ ss_cold, ss_hot and ff_hot, and its source is one of:
      - extraction
    * - Same, mean minus 3 sigma of 30 mismatch samples
      - at least 1.372 V
-     - 1.3870 V (tt: 1.3872 V)
-     - ss_cold
+     - 1.3864 V
+     - tt
      - extraction
    * - Power-down release to READY
      - at most 10 us
@@ -179,12 +175,12 @@ ss_cold, ss_hot and ff_hot, and its source is one of:
      - extraction
    * - Output error when READY rises
      - at most 1%
-     - 0.017%
-     - ss_hot, 5 mA, 0 pF
+     - 0.043%
+     - ss_hot, 5 mA, 100 pF
      - extraction
    * - Highest output during wake-up and power-down
      - at most 1.47 V
-     - 1.425 V
+     - 1.431 V
      - ff_hot, 5 mA, 0 pF
      - extraction
    * - Output after a sequenced wake-up, tt
@@ -194,17 +190,17 @@ ss_cold, ss_hot and ff_hot, and its source is one of:
      - extraction
    * - Output after a sequenced wake-up
      - 1.372 to 1.428 V
-     - 1.3999 to 1.4007 V
+     - 1.3999 to 1.4006 V
      - every corner
      - extraction
    * - Bias start-up to within 5%
      - at most 1 us
-     - 0.69 us
+     - 0.68 us
      - ss_hot
      - extraction
    * - Quiescent current, no load, divider and bleed included, from VIN, EN and VREF
      - at most 120 uA
-     - 92.7 uA, of which 2.6 uA is the VIN-good comparator's
+     - 89.3 uA, of which 2.6 uA is the VIN-good comparator's
      - tt
      - extraction and Liberty
    * - Power-down current (stretch)
@@ -214,7 +210,7 @@ ss_cold, ss_hot and ff_hot, and its source is one of:
      - extraction and Liberty
    * - Model against transistors, PSRR at 10 kHz
      - at most 3 dB
-     - 1.16 dB
+     - 0.71 dB
      - ss_hot
      - model and extraction
    * - Sequencer bench around the model, failed checks
@@ -243,10 +239,10 @@ ss_cold, ss_hot and ff_hot, and its source is one of:
      -
      - flow
 
-The row core_start (bias start-up of the extracted core alone, at most 1 us) is 0.69 us at
-ss_hot in a ``signoff sim`` of signoff/bruma_core.toml on the same commit, whose ``signoff run``
-found the core's DRC clean and its LVS matched. The project adds rows of its own, all from the
-extraction in the figure runs:
+The row core_start (bias start-up of the extracted core alone, at most 1 us) is 0.67 us at
+ss_hot in the CI run's ``signoff run`` of signoff/bruma_core.toml, which found the core's DRC
+clean and its LVS matched. The project adds rows of its own, all from the extraction in the CI
+run:
 
 .. list-table::
    :header-rows: 1
@@ -258,15 +254,19 @@ extraction in the figure runs:
      - Where
    * - Highest output after the load falls from 5 to 0.1 mA in 1 us, 0 and 100 pF
      - at most 1.47 V
-     - 1.452 V
+     - 1.4585 V
      - ss_hot, 0 pF
+   * - Settled output at 0.1 mA less the lowest output in the 3 us after that fall, 0 and 100 pF
+     - at most 28 mV
+     - 22.4 mV
+     - ff_hot, 100 pF
    * - Output rise between EN and SS_EN, both wakes
      - at most 50 mV
-     - 20.7 mV
+     - 12.2 mV
      - ff_hot, 0.1 mA, 0 pF
    * - Lowest PSRR from 10 Hz to 100 MHz, 5 mA, 0 and 100 pF
      - at least -3 dB
-     - 1.8 dB
+     - 1.5 dB
      - ss_hot, 0 pF
    * - PSRR at 1 MHz, 5 mA, 0 and 100 pF, held once met
      - at least 20 dB
@@ -274,20 +274,61 @@ extraction in the figure runs:
      - ss_cold, 100 pF
    * - Same, mean minus 3 sigma of 30 mismatch samples
      - at least 20 dB
-     - 20.2 dB (tt: 26.9 dB)
-     - ss_cold, 100 pF
+     - 27.0 dB
+     - tt, 100 pF
    * - Output after a 10 us VIN ramp with EN tied to VIN
      - 1.372 to 1.428 V
-     - 1.4003 to 1.4007 V
+     - 1.4003 to 1.4006 V
      - every corner
    * - Output error when READY rises after that ramp
      - at most 1%
-     - 0.0051% (clean-clone CI on 577e5e2)
+     - 0.0082%
      - ss_hot
 
-After the load release the boost's kick pulls the output below its set point for about 0.2 us
-with 100 pF: to 1.349 V at ff_hot and 1.358 V at tt and ss_hot (step bench, extraction). With no
-load capacitance it stays above 1.396 V. A line step from 1.65 to 1.98 V in 1 us moves the
+Each drawn leaf also holds one row of its own on its extraction alone, at every corner, in the
+CI run's ``signoff run`` of signoff/bruma_blocks.toml, which found every leaf's DRC clean and its
+LVS matched:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 18 24
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - Pass leaf, current from VIN into VOUT with PG at VIN and VOUT at 0 V
+     - at most 0.3 uA
+     - 0.0018 uA
+     - ff_hot
+   * - Divider, FB / VOUT against 0.5
+     - at most 0.05%
+     - 3e-12%, equal bodies and no mismatch drawn
+     - ss_hot
+   * - Power-down network, VREF_SS against VREF 5.12 us after SS_EN, VREF through 10 kOhm
+     - at most 0.5%
+     - 0.18%
+     - ss_hot
+   * - Power-on reset, VIN at which POR_N releases on a 1 ms ramp
+     - at least 1.0 V
+     - 1.109 V
+     - ff_hot
+   * - VIN-good comparator, VIN at which VGOOD rises
+     - 1.56 to 1.64 V
+     - 1.6014 to 1.6021 V
+     - every corner
+
+The divider's ratio row catches a unit drawn at another length, which LVS does not see because it
+does not compare resistor bodies: a unit drawn 1 um short gives 0.34% (planted fault
+fb_unit_length). The divider's mismatch (3 sigma of about 0.45% for the ratio) is in the output's
+mismatch row.
+
+After the load release with 100 pF, the output falls 22.4 mV below its settled value about
+0.15 us after the peak at ff_hot (step bench, extraction). The release boost's diode makes its
+device a mirror of the pair's excess current, so the boost lets go as the output falls back
+through its threshold and PG returns to its 0.1 mA value without the amplifier slewing it back.
+Before, the boost released 50 ns late and the dip reached 51 mV (doc/design_notes.rst). With no
+load capacitance the dip stays under 0.4 mV. A line step from 1.65 to 1.98 V in 1 us moves the
 output by at most 7.3 mV on the model with the injector (long records of 2026-12-26,
 doc/long_records.rst), and the brownout deck runs the same step on the transistors with READY
 held high at every corner.
@@ -313,26 +354,24 @@ sequencer raises its outputs in turn:
    * - READY
      - 7.73 us (64 clocks later)
 
-These times come from the logic bench of the figure runs (RTL against the model at tt). The wake
-bench of the same runs gives READY 7.726 us after EN at every corner on the extraction, with the
-output within 0.021% of its settled value. In the clean-clone CI on commit 577e5e2, with the
-VIN-good comparator in the macro, READY came 7.726 us after EN at every corner, with the output
-within 0.017%.
+These times come from the logic bench of the CI run (RTL against the model at tt). The wake
+bench of the same run gives READY 7.726 us after EN at every corner on the extraction, with the
+output within 0.043% of its settled value.
 
 The soft-start charges VREF_SS from VREF with a time constant of at most 0.82 us, so the output
-stays at or below 1.401 V through the soft-start. The highest output of the wake bench, 1.426 V
-in the figure runs and 1.425 V in the CI run on 577e5e2, comes at power-down with 0 pF, a rise of 25 mV for a few nanoseconds as the enables fall
-(doc/design_notes.rst). Dropping EN at any point returns every output to its power-down state
-at once, and the next rise of EN starts the whole sequence again. The clock is stopped by EN at
-the pin and by a latch-based gate in the sequencer once READY is up or while the sequencer is
-held in reset.
+stays at or below 1.401 V through the soft-start. The highest output of the wake bench, 1.431 V
+in the CI run, comes at power-down with 0 pF, a rise of about 30 mV for a few nanoseconds as the
+enables fall (doc/design_notes.rst). Dropping EN at any point returns every output to its
+power-down state at once, and the next rise of EN starts the whole sequence again. The clock is
+stopped by EN at the pin and by a latch-based gate in the sequencer once READY is up or while the
+sequencer is held in reset.
 
 Between EN and SS_EN the amplifier's cascodes are held off, so only the gate pull-up acts on
 PG and VOUT cannot be driven up while the bias starts. The row wake_glitch bounds VOUT's rise in
-that time, over both wakes of the wake bench, to 50 mV. On the extraction it is at most 20.7 mV
+that time, over both wakes of the wake bench, to 50 mV. On the extraction it is at most 12.2 mV
 (ff_hot, 0.1 mA, 0 pF, on the wake 2 us after power-down, where PG is still on its way up to
-VIN and the pass device leaks about 2 uA into the load) and at most 4.4 mV at the other corners
-(wake runs of the figure runs). The load must still not rely on VOUT until READY is high.
+VIN and the pass device leaks into the load) in the CI run. The load must still not rely on VOUT
+until READY is high.
 
 VIN-good comparator and READY
 -----------------------------
@@ -346,10 +385,9 @@ switches the divider, so it runs while the sequencer is held in reset and draws 
 power-down. Below its threshold the tap is under VREF, so a starved comparator still reads not
 good.
 
-The figures below come from the uvlo bench (``signoff sim signoff/bruma.toml uvlo`` on commit
-e99b946, schematic of bruma_uvlo), which ramps VIN at 0.25 mV/us through the thresholds, sweeps
-it from 0.8 to 1.5 V in DC and on a ramp from 0 V with EN tied to VIN, and loads VGOOD with a
-kit buffer.
+The figures below come from the uvlo bench in the CI run (extraction of bruma_uvlo), which ramps
+VIN at 0.25 mV/us through the thresholds, sweeps it from 0.8 to 1.5 V in DC and on a ramp from
+0 V with EN tied to VIN, and loads VGOOD with a kit buffer.
 
 .. list-table::
    :header-rows: 1
@@ -362,22 +400,22 @@ kit buffer.
      - ff_hot
    * - Rising threshold (V)
      - 1.56 to 1.64
-     - 1.6003
-     - 1.6004
-     - 1.6002
-     - 1.5999
+     - 1.6019
+     - 1.6021
+     - 1.6019
+     - 1.6015
    * - Falling threshold (V)
      - 1.48 to 1.60
-     - 1.5500
-     - 1.5506
-     - 1.5498
-     - 1.5500
+     - 1.5488
+     - 1.5491
+     - 1.5483
+     - 1.5488
    * - Hysteresis (mV)
      - at least 20
-     - 50.2
-     - 49.9
-     - 50.4
-     - 49.9
+     - 53.0
+     - 53.1
+     - 53.6
+     - 52.7
    * - VIN points from 0.8 to 1.5 V that read good
      - 0
      - 0
@@ -393,13 +431,14 @@ kit buffer.
    * - Current from VIN and EN, EN low (nA)
      -
      - 0.03
-     - 0.02
-     - 0.12
-     - 0.15
+     - 0.03
+     - 0.10
+     - 0.13
 
-Over 30 mismatch samples at tt the rising threshold has a mean of 1.6001 V and a sigma of
-4.43 mV, so its mean less and plus three sigma lie at 1.5867 and 1.6135 V, inside 1.56 to
-1.64 V.
+The extraction reads about 2 mV later than the schematic on the way up and 1.5 mV earlier on the
+way down, because the wiring adds about 40 fF to each of the comparator's stages. Over 30
+mismatch samples at tt the rising threshold's mean less and plus three sigma lie at 1.5894 and
+1.6143 V, inside 1.56 to 1.64 V.
 
 READY is the sequencer's count and VGOOD. VGOOD low clears READY at once, with no clock, because
 the gate stops the clock while READY is high. The gate then opens, and VGOOD's return passes
@@ -524,28 +563,28 @@ the supply coupling, dropout and the enables. The sequencer's bench runs against
      - ss_hot
      - ff_hot
    * - PSRR at 10 kHz (dB)
-     - 63.22 / 62.41
-     - 61.60 / 60.90
-     - 66.25 / 65.09
-     - 66.59 / 65.65
+     - 63.42 / 62.95
+     - 61.78 / 61.38
+     - 66.60 / 65.89
+     - 66.86 / 66.40
    * - PSRR at 1 MHz (dB)
-     - 23.51 / 34.44
-     - 22.14 / 30.87
-     - 24.33 / 32.96
-     - 26.33 / 42.94
+     - 23.71 / 34.71
+     - 22.33 / 30.81
+     - 24.54 / 32.00
+     - 26.58 / 41.65
    * - UGB, 0 pF (MHz)
-     - 1.911 / 1.852
-     - 1.492 / 1.449
-     - 1.518 / 1.470
-     - 2.341 / 2.266
+     - 1.902 / 1.846
+     - 1.485 / 1.444
+     - 1.512 / 1.464
+     - 2.328 / 2.258
    * - Phase margin, 0 pF (deg)
-     - 93.4 / 92.2
-     - 93.6 / 92.3
-     - 95.1 / 93.8
-     - 92.4 / 91.3
+     - 93.9 / 92.9
+     - 94.1 / 92.9
+     - 95.6 / 94.4
+     - 93.1 / 92.0
    * - Output noise (uVrms)
      - 43.08 / 42.54
-     - 41.03 / 40.49
+     - 41.03 / 40.48
      - 48.18 / 47.26
      - 46.52 / 46.02
    * - Output at 1.65 V in (V)
@@ -554,11 +593,11 @@ the supply coupling, dropout and the enables. The sequencer's bench runs against
      - 1.4000 / 1.4000
      - 1.4000 / 1.4001
 
-The table comes from the model bench in the figure runs, whose transistor side has the extracted
-core. The model is fitted at 5 mA, so it holds best there. Its pass-device law reads high in deep
+The table comes from the model bench in the CI run, whose transistor side has the extracted
+core and leaves. The model is fitted at 5 mA, so it holds best there. Its pass-device law reads high in deep
 triode, so dropout well below 1.65 V is optimistic, and its first-order bias start-up makes the
 start of the soft-start lag the transistors' by up to 0.17 V (doc/model.rst). Its injector has
-one pole, so its PSRR at 1 MHz reads 9 to 17 dB below the transistors'.
+one pole, so its PSRR at 1 MHz reads 7 to 15 dB below the transistors'.
 
 Area
 ----
@@ -677,8 +716,8 @@ The gate is fed from both ends of every row, and the script's estimate of its RC
 Curves
 ------
 
-Each curve is drawn by doc/plot_curves.py from the figure runs, with the core extracted and the
-other blocks as schematics. The cancellation leaves a notch in the PSRR near 1 MHz, where the
+Each curve is drawn by doc/plot_curves.py from the CI run, with the core and the leaves
+extracted. The cancellation leaves a notch in the PSRR near 1 MHz, where the
 injection's phase and the loop's own rejection meet, and the model's one-pole injector misses it.
 
 .. figure:: bruma_loop_gain.png
@@ -698,6 +737,11 @@ injection's phase and the loop's own rejection meet, and the model's one-pole in
 .. figure:: bruma_load_step.png
 
    Output for a 0.1 to 5 mA load step with 1 us edges, 0 and 100 pF, at tt and ss_hot.
+
+.. figure:: bruma_release.png
+
+   The load release of the same step at every corner, 0 and 100 pF: the peak at the end of the
+   falling edge and the dip after it, with 1.40 V less 28 mV marked.
 
 .. figure:: bruma_wake.png
 

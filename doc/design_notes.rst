@@ -325,6 +325,14 @@ simulated as its extraction in every bench of signoff/bruma.toml. Figures below 
 ``signoff sim`` runs of one bench while the leaves were drawn, with the core extracted; each
 names whether the leaves were schematics or extractions.
 
+**What the drawn pass leaf moved.** PSRR was run first on the drawn leaves, because PG's wiring
+beside VIN in the pass leaf (82 fF on its extraction) adds to the capacitance that the injector
+cancels. PSRR at 1 MHz came out at 30.8 dB at ss_cold, 100 pF, as before, and its mean less
+3 sigma over 30 samples at tt at 27.0 dB (26.9 dB before), so Cs stays at 67 um. Phase margin,
+noise and dropout were read next, in ``signoff sim`` runs at the four corners with the pass
+leaf's fingers extracted one by one: 52.6 degrees at ff_hot, 0.1 mA, 100 pF (52.4 before),
+47.3 uVrms at ss_hot (47.3) and 1.3999 V at ss_cold (1.3999).
+
 **Release dip.** With 100 pF, the output fell 51 mV below its settled 1.4007 V at ff_hot about
 0.15 us after the load-release peak (step bench, extracted core, schematic leaves; 41 mV at tt
 and ss_hot, 26 mV at ss_cold). A trace of PG, the mirror's gate and TRIP at ff_hot showed the
@@ -366,11 +374,17 @@ and cells/bruma_ldo.spice differ in anything else. The loop bench reads the pole
 a schematic copy of the pass device whose gate and drain follow PG and VOUT through ideal
 buffers.
 
-**280 fingers in every macro deck.** The wake bench at tt, 5 mA, 100 pF took 381 s with the pass
-leaf's 280 extracted fingers, 345 s with the pass leaf alone extracted, and 169 s with every leaf
-but the pass extracted. The pass leaf is therefore simulated and signed off on its extraction with
-each transistor's fingers merged (scripts/merge_fingers.py, every capacitor kept), and the same
-run took 181 s.
+**280 fingers in every macro deck.** The wake bench at tt, 5 mA, 100 pF took 378 CPU-s with the
+pass leaf's 280 extracted fingers, 342 CPU-s with the pass leaf alone extracted, 166 CPU-s with
+every leaf but the pass extracted, and 163 CPU-s with the leaves as schematics. The pass leaf is
+therefore simulated and signed off on its extraction with each transistor's fingers merged
+(scripts/merge_fingers.py, every capacitor kept), and the same run took 178 to 183 CPU-s.
+
+**Planted comparator fault on the schematic.** uvlo_tap_slip patched the comparator's schematic,
+which signoff/bruma.toml no longer simulates once the leaf is drawn, so the first sign-off run on
+the drawn leaves failed its faults check: no item of uvlo_rise went from pass to fail. The fault
+now slips the layout script, with the join of the two divider strings drawn one unit low, and
+make remakes the GDS. uvlo_rise then reads 1.503 V at tt on the extraction.
 
 **Bleed fit of the model.** The model's bleed came from bruma_pass alone, which left out the boost's
 tail once it held four units. The fit deck now feeds IBL from a running core with its pair

@@ -269,9 +269,10 @@ keeps each finding in our own terms, with the run or test that covers it now.
      - serious
      - Run times on an idle machine with each bench's CPU-s, and the pass leaf on a merged-finger
        netlist if its fingers slow the macro decks by more than half.
-     - benches/run_times.rst. The 280 extracted fingers took the wake bench from 169 to 381 s at
-       tt, so the pass leaf is simulated on its extraction with merged fingers
-       (scripts/merge_fingers.py, 181 s).
+     - benches/run_times.rst, with each bench's wall time and CPU-s at tt. The 280 extracted
+       fingers took the wake bench from 166 to 378 CPU-s at tt, so the pass leaf is simulated on
+       its extraction with merged fingers (scripts/merge_fingers.py, 183 CPU-s). The clean-clone
+       CI's time is recorded there too.
    * - Fm1
      - The macro's wake row read only READY's time and the output's error, so coupling from the
        enables to PG and INP on the macro's wiring would go unseen.

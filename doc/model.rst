@@ -53,8 +53,8 @@ Parameters and their fit
 ------------------------
 
 The bench fits the blocks that the regulator is built from, at the corner, through
-``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. The core is Magic's extraction, and bruma_pass and
-bruma_pwr are schematics. A first operating point of the whole regulator at 5 mA sets the DC
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``. The core and the leaves are Magic's extractions
+(bruma_pass with its fingers merged). A first operating point of the whole regulator at 5 mA sets the DC
 values at which every block is then held (INP, INN, PG, OUT, IBL, and the bleed reference current).
 Two ngspice runs do the whole fit: one with the regulator and every block circuit (operating
 points, one AC sweep from 100 Hz to 100 MHz and the amplifier's .noise), and one with the pass
@@ -63,9 +63,11 @@ device curves and the bias start-up transient.
 The core is fitted as one block with PG held through a 0 V sense source. Because OUT follows PG
 through a DC source, Rz and Cc carry no AC current in the runs read at PG, so Cc is not counted
 in the PG admittance. Rz and Cc come instead from a separate run with OUT driven and PG held. That
-branch holds 0.30 pF of wiring between OUT and PG on top of the drawn MIM at every corner (7.29
+branch holds 0.30 pF of wiring between OUT and PG on top of the drawn MIM at every corner (7.30
 against 7.00 pF at tt). With Cc of the MIM alone at the corner the model's UGB read 4 to 5% high
-at every corner, and with Cc at its nominal value as well it read 15% high at ss_cold.
+at every corner, and with Cc at its nominal value as well it read 15% high at ss_cold. The tt
+column below is the card that the model bench fitted in the clean-clone ``.ci/run`` on commit
+CIRUN.
 
 .. list-table::
    :header-rows: 1
@@ -78,11 +80,11 @@ at every corner, and with Cc at its nominal value as well it read 15% high at ss
      - Bias time constant
      - A third of the time to within 5% of the final bleed reference current after BIAS_EN, core
        loaded by a pass block whose device is off
-     - 0.236 us
+     - 0.233 us
    * - gm1, f_amp
      - Amplifier transconductance and its pole
      - Short-circuit current into PG for AC on INP, at 1 kHz, and its phase lag at 2 MHz
-     - 0.184 mS, 9.64 MHz
+     - 0.184 mS, 9.69 MHz
    * - i_max
      - Output current limit
      - Short-circuit current into PG with INP 0.3 V above and below the fit point
@@ -91,21 +93,21 @@ at every corner, and with Cc at its nominal value as well it read 15% high at ss
      - Output admittance to VIN
      - Short-circuit current into PG for AC on VIN, at 1 kHz and 1 MHz, with the injector held
        off (SRC_EN low)
-     - 150 nS, 31 fF
+     - 150 nS, 37 fF
    * - g_pg_vss, c_pg_vss
      - Rest of the PG admittance
      - PG admittance with OUT following PG, less the share to VIN, plus the pass block's PG
        wiring. A negative c_pg_vss fails the fit
-     - 0.65 nS, 194 fF
+     - 0.65 nS, 161 fF
    * - c_inj, f_inj
      - Injector
      - The short-circuit current into PG for AC on VIN with the injector running less the same
        with it held off: c_inj from 10 to 100 kHz, f_inj from the phase from 0.1 to 20 MHz
-     - 8.97 pF, 4.80 MHz
+     - 8.96 pF, 4.83 MHz
    * - c_inp
      - Amplifier input capacitance
      - Admittance at INP at 1 MHz
-     - 135 fF
+     - 134 fF
    * - sv_white, f_flicker, flicker_exponent
      - Input noise density
      - .noise of the core from 10 Hz to 1 MHz referred to INP, least squares on relative error,
@@ -119,23 +121,24 @@ at every corner, and with Cc at its nominal value as well it read 15% high at ss
    * - c_gs, c_gd, c_out, c_out_vss
      - Pass block capacitances
      - Admittances of bruma_pass at the fit point with gate, output and supply driven in turn
-     - 2.05 pF, 98 fF, -6 fF, 571 fF
+     - 2.13 pF, 154 fF, 328 fF, 525 fF
    * - r_z, c_c
      - Compensation branch
      - Core's own current into PG for AC on OUT
-     - 2.88 kOhm, 7.29 pF
+     - 2.88 kOhm, 7.30 pF
    * - r_upper, r_lower, c_ff, c_fb
      - Divider
-     - bruma_pass with its device off and the tap held, output and tap driven in turn
-     - 69.8 kOhm, 69.8 kOhm, 205 fF, 30 fF
+     - bruma_fb beside bruma_pass with its device off, the tap held, output and tap driven in turn
+     - 69.8 kOhm, 69.8 kOhm, 213 fF, 14 fF
    * - i_bleed
      - Bleed current
-     - Output current of bruma_pass with and without the bleed reference current
-     - 18.2 uA
+     - Output current of bruma_pass and a running core with and without the bleed reference
+       current, so the release boost's tail counts with the bleed
+     - 16.4 uA
    * - r_soft, c_soft, r_bypass
      - Soft-start path
      - bruma_pwr with VREF_SS held at 0.35 V and driven, then with the bypass closed at 0.70 V
-     - 198 kOhm, 2.79 pF, 877 Ohm
+     - 200 kOhm, 2.93 pF, 877 Ohm
    * - r_discharge, i_pullup, r_pulldown, i_pulldown
      - Power-down pulls
      - bruma_pwr with SS_EN low, PG at its fit point, VOUT and VREF_SS at 0.1 V, VOUT at 1.40 V
@@ -154,10 +157,10 @@ What the model leaves out
 - One pole stands for the folding and mirror nodes, and the coupling from VIN to PG is a
   conductance, a capacitance and the injector's one pole. The injection bends below 1 MHz with
   the supply ripple that reaches IBN2 through the bias mirror, which the model does not hold,
-  so its PSRR lies within 0.7 to 1.2 dB of the transistors' at 10 kHz and 9 to 17 dB below them
+  so its PSRR lies within 0.4 to 0.8 dB of the transistors' at 10 kHz and 7 to 15 dB below them
   at 1 MHz, where the cancellation deepens the transistors' notch.
-- The release boost is not modelled. It rests off, and its 2 uA tail from VOUT is missing from
-  the model's bleed (18.2 uA at tt against 20 uA in the circuit).
+- The release boost is not modelled. It rests off, and its tail from VOUT is fitted as part of
+  the bleed.
 - The noise of the pass device, the bleed and the bias through IBL, the coupling from VIN through
   the bleed's mirror, and the non-reciprocal gate-drain capacitance of the pass device (0.58 pF
   from PG to VOUT against 0.10 pF back) are not modelled.
@@ -168,12 +171,12 @@ What the model leaves out
 Model against transistors
 -------------------------
 
-Each column comes from the ``signoff sim`` run of the model bench (``python3 model/bench.py``) at
-that corner, in the figure runs of the second revision on commit ab7fa29. The transistor side
-simulates the extracted core with bruma_pass and bruma_pwr as schematics, and its PSRR, loop, noise and dropout figures equal those of the psrr,
-loop (5 mA, 0 pF), noise and dropout benches at tt. Figures are at 5 mA, the loop with no load
-capacitance, noise from 10 Hz to 100 kHz with the reference source noiseless, and dropout at
-1.65 V in.
+Each column comes from the model bench (``python3 model/bench.py``) at that corner in
+``signoff run`` of signoff/bruma.toml in the clean-clone ``.ci/run`` on commit CIRUN. The
+transistor side simulates the extracted core and leaves, and its PSRR, loop, noise and dropout
+figures equal those of the psrr, loop (5 mA, 0 pF), noise and dropout benches. Figures are at
+5 mA, the loop with no load capacitance, noise from 10 Hz to 100 kHz with the reference source
+noiseless, and dropout at 1.65 V in.
 
 .. list-table::
    :header-rows: 1
@@ -184,33 +187,33 @@ capacitance, noise from 10 Hz to 100 kHz with the reference source noiseless, an
      - ss_hot
      - ff_hot
    * - psrr_err_db (at most 3 dB)
-     - 0.81
-     - 0.69
-     - 1.16
-     - 0.94
+     - 0.47
+     - 0.40
+     - 0.71
+     - 0.46
    * - PSRR at 10 kHz, model / transistors (dB)
-     - 63.22 / 62.41
-     - 61.60 / 60.90
-     - 66.25 / 65.09
-     - 66.59 / 65.65
+     - 63.42 / 62.95
+     - 61.78 / 61.38
+     - 66.60 / 65.89
+     - 66.86 / 66.40
    * - PSRR at 1 MHz, model / transistors (dB)
-     - 23.51 / 34.44
-     - 22.14 / 30.87
-     - 24.33 / 32.96
-     - 26.33 / 42.94
+     - 23.71 / 34.71
+     - 22.33 / 30.81
+     - 24.54 / 32.00
+     - 26.58 / 41.65
    * - UGB, model / transistors (MHz)
-     - 1.911 / 1.852
-     - 1.492 / 1.449
-     - 1.518 / 1.470
-     - 2.341 / 2.266
+     - 1.902 / 1.846
+     - 1.485 / 1.444
+     - 1.512 / 1.464
+     - 2.328 / 2.258
    * - Phase margin, model / transistors (deg)
-     - 93.4 / 92.2
-     - 93.6 / 92.3
-     - 95.1 / 93.8
-     - 92.4 / 91.3
+     - 93.9 / 92.9
+     - 94.1 / 92.9
+     - 95.6 / 94.4
+     - 93.1 / 92.0
    * - Output noise, model / transistors (uVrms)
      - 43.08 / 42.54
-     - 41.03 / 40.49
+     - 41.03 / 40.48
      - 48.18 / 47.26
      - 46.52 / 46.02
    * - Output at 1.65 V in, model / transistors (V)

@@ -42,13 +42,19 @@ class Run:
 
     @staticmethod
     def _check_extracted(folder):
-        # Every title says the core is its extraction, so a run on the
-        # schematic must not be drawn under it.
+        # Every title says the core and the leaves are their extractions, so a run
+        # with any of them as a schematic must not be drawn under it.
         cells = folder / "cells.spice"
         if not cells.is_file():
             raise MeasureError(f"{cells}: no such file")
-        if "bruma_core, extracted by Magic" not in cells.read_text(errors="replace"):
+        text = cells.read_text(errors="replace")
+        if "bruma_core, extracted by Magic" not in text:
             raise MeasureError(f"{cells}: bruma_core is not the extracted layout in this run")
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1].startswith("bruma_"):
+                if f"* {words[1]}, extracted by" not in text:
+                    raise MeasureError(f"{cells}: {words[1]} is not an extracted layout in this run")
 
 
 def _shown(folder):
@@ -60,7 +66,7 @@ def _shown(folder):
 
 
 def _title(figure, what, run):
-    figure.suptitle(f"{what}\nRegulator transistors with the extracted core, run {run.name}", fontsize=11)
+    figure.suptitle(f"{what}\nRegulator transistors with the extracted core and leaves, run {run.name}", fontsize=11)
 
 
 def _save(figure, path, run):
@@ -206,6 +212,29 @@ def plot_step(run, out):
     _save(figure, out / "bruma_load_step.png", run)
 
 
+def plot_release(run, out):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        for cload, label, style in [("100p", "100 pF", "-"), ("0", "0 pF", "--")]:
+            time, (vout,) = read_wrdata(run.point("step", corner, cload=cload) / "step_response.dat", 1, False)
+            shown = (time >= 29.5e-6) & (time <= 34e-6)
+            axis.plot(time[shown] * 1e6, vout[shown], style, color=COLOURS[corner], lw=1.3,
+                      label=f"{corner}, {label}")
+
+    # the load falls from 5 to 0.1 mA from 30 to 31 us
+    axis.axvspan(30, 31, color="grey", alpha=0.2, lw=0)
+    axis.axhline(1.40 - 0.028, color="grey", lw=0.8, ls=":")
+    axis.text(29.6, 1.40 - 0.028 + 0.001, "1.40 V less 28 mV", fontsize=8)
+    axis.set_xlim(29.5, 34)
+    axis.set_xlabel("Time (us)")
+    axis.set_ylabel("VOUT (V)")
+    axis.grid(True, alpha=0.5)
+    axis.legend(fontsize=8, loc="upper right", ncol=2)
+    _title(figure, "Load release, 5 to 0.1 mA in 1 us", run)
+    figure.tight_layout()
+    _save(figure, out / "bruma_release.png", run)
+
+
 # WAKE-UP, BROWNOUT AND LINE
 
 def _stacked_traces(run, time, traces, ratios, title, path):
@@ -269,6 +298,7 @@ def main(argv):
         plot_psrr(run, arguments.out)
         plot_noise(run, arguments.out)
         plot_step(run, arguments.out)
+        plot_release(run, arguments.out)
         plot_wake(wake_run, arguments.out)
         plot_brownout(wake_run, arguments.out)
     except MeasureError as error:

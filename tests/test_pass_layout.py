@@ -50,6 +50,10 @@ for row in range(plan.rows):
         y0 = plan.row_y[row]
         area = (x - 0.1, y0, x + 0.1, y0 + bruma_pass.FINGER)
         result["column"][f"{row} {column}"] = {kind: count(kind, area) for kind in ("licon", "mcon", "via1")}
+# every channel of the pass device: poly over p diffusion inside the VIN well
+gates = shapes("poly") & shapes("diff") & shapes("nwell")
+result["gates"] = [(round(box.width() * layout.dbu, 3), round(box.height() * layout.dbu, 3))
+                   for box in (polygon.bbox() for polygon in gates.each_merged())]
 print(json.dumps(result))
 """
 
@@ -100,3 +104,17 @@ def test_drawing_holds_the_budgeted_cuts_and_straps(tmp_path):
         for column in range(plan.per_row + 1):
             assert drawn["column"][f"{row} {column}"] == {kind: len(plan.column_cuts(row, column, kind))
                                                           for kind in ("licon", "mcon", "via1")}
+
+
+def test_drawing_holds_every_finger_of_the_schematic(tmp_path):
+    # LVS compares the merged width within 1%, which two missing fingers of 280 would pass
+    python = os.environ.get("PYTHON_EXE")
+    assert python, "PYTHON_EXE must name the Python that has klayout"
+    run = subprocess.run([python, "-c", MEASURE, str(tmp_path / "bruma_pass.gds")], cwd=ROOT,
+                         capture_output=True, text=True, check=True)
+    gates = json.loads(run.stdout)["gates"]
+    words = next(line.split() for line in (ROOT / "cells/bruma_pass.spice").read_text().splitlines()
+                 if line.startswith("XMP "))
+    sizes = {key.lower(): float(value) for key, value in (word.split("=") for word in words[6:])}
+    assert len(gates) == sizes["nf"]
+    assert all(tuple(gate) == (sizes["l"], sizes["w"] / sizes["nf"]) for gate in gates)

@@ -13,8 +13,8 @@ SCRIPT = ROOT / "doc" / "plot_curves.py"
 CASES = Path(__file__).parent / "cases"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 FREQ = np.logspace(0, 9, 361)
-PNGS = ["bruma_loop_gain.png", "bruma_psrr.png", "bruma_noise.png", "bruma_load_step.png", "bruma_wake.png",
-        "bruma_brownout.png"]
+PNGS = ["bruma_loop_gain.png", "bruma_psrr.png", "bruma_noise.png", "bruma_load_step.png", "bruma_release.png",
+        "bruma_wake.png", "bruma_brownout.png"]
 
 
 def load_script():
@@ -76,7 +76,7 @@ def make_run(run, psrr_10k=None):
         write_wrdata(point(run, "noise", f"{corner}_iload_5m") / "output_noise.dat", noise_freq, [density], False)
     time = np.linspace(0, 40e-6, 4001)
     vout = 1.4 - 0.05 * ((time > 20e-6) & (time < 21e-6))
-    for corner in ["tt", "ss_hot"]:
+    for corner in ["tt", "ss_cold", "ss_hot", "ff_hot"]:
         for cload in ["0", "100p"]:
             write_wrdata(point(run, "step", f"{corner}_cload_{cload}") / "step_response.dat", time, [vout], False)
     time = np.linspace(0, 25e-6, 2501)
@@ -197,3 +197,13 @@ def test_folder_that_is_not_a_run_fails(tmp_path):
     result = draw(tmp_path, tmp_path / "png")
     assert result.returncode == 1
     assert "not a signoff run folder" in result.stderr
+
+
+def test_schematic_leaf_fails(tmp_path):
+    run = make_run(tmp_path / "run")
+    folder = point(run, "noise", "ss_cold_iload_5m")
+    cells = folder / "cells.spice"
+    cells.write_text(cells.read_text() + ".subckt bruma_pass VIN VSS PG VOUT IBL\n.ends\n")
+    result = draw(run, tmp_path / "png")
+    assert result.returncode == 1
+    assert "bruma_pass is not an extracted layout" in result.stderr

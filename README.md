@@ -64,63 +64,69 @@ layout/bruma_pass.py prints each strap's width and each cut array's count agains
 
 ## Results
 
-The datasheet, doc/datasheet.rst, gives every figure with its corner, its source and its run, with the main curves and the area. Below is the worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification. The column "Extracted core" is from `signoff sim` runs of one bench at a time at the four corners on commit ab7fa29 (the figure runs), in which every bench simulates Magic's extraction of the core with its wiring capacitance, and the pass device, power-down network, power-on reset and kit cells as their schematics. `.ci/run` runs the same benches whole. Mismatch rows are signed off at tt; the figure runs drew the 30 samples at each corner, and the table gives the worst of those with the tt figure beside it. The column "First revision" repeats the extracted figure of the clean-clone `.ci/run` on commit 08e368b, before the second revision.
+The datasheet, doc/datasheet.rst, gives every figure with its corner, its source and its run, with the main curves and the areas. Below is the worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification, from `signoff run signoff/bruma.toml` in the clean-clone `.ci/run` on commit CIRUN, in which every bench simulates Magic's extraction of the core and of each drawn leaf with its wiring capacitance (the pass leaf with its fingers merged), and the kit cells as their schematics. Mismatch rows are signed off at tt. The column "Schematic leaves" repeats the figure of the second revision and the VIN-good READY (the figure runs on ab7fa29, the uvlo bench on e99b946 and the clean-clone CI on 577e5e2), with the core extracted and the leaves as schematics.
 
-| Row | Limit | Extracted core | Where | First revision |
+| Row | Limit | Drawn leaves | Where | Schematic leaves |
 |---|---|---|---|---|
-| Phase margin, 0.1 and 5 mA, 0 to 100 pF | at least 45 deg | 52.4 deg | ff_hot, 0.1 mA, 100 pF | 60.0 deg |
-| Output noise, 10 Hz to 100 kHz, 5 mA | at most 60 uVrms | 47.3 uVrms | ss_hot | 42.2 uVrms |
-| PSRR at 10 kHz, 5 mA, 0 and 100 pF | at least 40 dB | 60.9 dB | ss_cold | 43.2 dB (0 pF) |
-| PSRR at 1 MHz, 5 mA, 0 and 100 pF (stretch) | at least 20 dB | 30.8 dB | ss_cold, 100 pF | 5.5 dB (0 pF), not met |
-| Undershoot, 0.1 to 5 mA in 1 us | at most 100 mV | 84.9 mV | ss_hot, 100 pF | 77.1 mV |
+| Phase margin, 0.1 and 5 mA, 0 to 100 pF | at least 45 deg | 52.6 deg | ff_hot, 0.1 mA, 100 pF | 52.4 deg |
+| Output noise, 10 Hz to 100 kHz, 5 mA | at most 60 uVrms | 47.3 uVrms | ss_hot | 47.3 uVrms |
+| PSRR at 10 kHz, 5 mA, 0 and 100 pF | at least 40 dB | 61.4 dB | ss_cold, 0 pF | 60.9 dB |
+| PSRR at 1 MHz, 5 mA, 0 and 100 pF (stretch) | at least 20 dB | 30.8 dB | ss_cold, 100 pF | 30.8 dB |
+| Undershoot, 0.1 to 5 mA in 1 us | at most 100 mV | 86.2 mV | ss_hot, 100 pF | 84.9 mV |
 | Settling to 1% | at most 3 us | 1.01 us | ss_hot, 100 pF | 1.01 us |
 | Output at 5 mA, 1.65 V in | at least 1.372 V | 1.3999 V | ss_cold | 1.3999 V |
-| Same, mean minus 3 sigma of 30 mismatch samples | at least 1.372 V | 1.3870 V (tt: 1.3872 V) | ss_cold | 1.3867 V (tt) |
+| Same, mean minus 3 sigma of 30 mismatch samples | at least 1.372 V | 1.3864 V | tt | 1.3872 V (tt) |
 | Power-down release to READY | at most 10 us | 7.73 us | every corner | 7.73 us |
-| Output error when READY rises | at most 1% | 0.017% (clean-clone CI on 577e5e2, with the VIN-good comparator) | ss_hot, 5 mA, 0 pF | 0.011% |
-| Highest output during wake-up and power-down | at most 1.47 V | 1.426 V (1.425 V in the clean-clone CI on 577e5e2) | ff_hot, 0 pF, 5 mA | 1.403 V |
-| Output after a sequenced wake-up, tt | 1.386 to 1.414 V | 1.4000 to 1.4004 V | tt | 1.4000 to 1.4003 V |
-| Output after a sequenced wake-up | 1.372 to 1.428 V | 1.3999 to 1.4007 V | every corner | 1.3998 to 1.4005 V |
-| Bias start-up to within 5% | at most 1 us | 0.69 us | ss_hot | 0.67 us |
-| Core alone, bias start-up to within 5% (core_start) | at most 1 us | 0.69 us | ss_hot | 0.66 us |
-| Quiescent current, no load, tt, from VIN, EN and VREF | at most 120 uA | 92.7 uA with the VIN-good comparator (run on e99b946; 90.1 uA without it) | tt | 79.4 uA (VIN alone) |
-| Power-down current, ff_hot (stretch) | at most 1 uA | 0.60 uA, of which 0.59 uA is the Liberty estimate of the sequencer with VGOOD (run on e99b946) | ff_hot | 0.39 uA |
-| Model against transistors, PSRR at 10 kHz (model_psrr) | at most 3 dB | 1.16 dB (model and extraction) | ss_hot | 0.036 dB |
-| Sequencer bench around the model, failed checks | 0 | 0 (RTL with VGOOD and model, run on e99b946) | tt | 0 |
-| Reset test in Icarus, unknown outputs | 0 | 0 (RTL with VGOOD unknown at start, run on e99b946) | | 0 |
-| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7.69 ns and 0.15 ns (routed by the stock flow, `make flow` on the RTL with VGOOD) | slow, fast | 7.7 ns and 0.15 ns |
-| Sequencer routing and design-rule violations | 0 | 0 (routed by the stock flow, `make flow` on the RTL with VGOOD) | | 0 |
+| Output error when READY rises | at most 1% | 0.043% | ss_hot, 5 mA, 100 pF | 0.017% |
+| Highest output during wake-up and power-down | at most 1.47 V | 1.431 V | ff_hot, 5 mA, 0 pF | 1.425 V |
+| Output after a sequenced wake-up, tt | 1.386 to 1.414 V | 1.4000 to 1.4004 V | tt | 1.4000 to 1.4004 V |
+| Output after a sequenced wake-up | 1.372 to 1.428 V | 1.3999 to 1.4006 V | every corner | 1.3999 to 1.4007 V |
+| Bias start-up to within 5% | at most 1 us | 0.68 us | ss_hot | 0.69 us |
+| Core alone, bias start-up to within 5% (core_start) | at most 1 us | 0.67 us | ss_hot | 0.69 us |
+| Quiescent current, no load, tt, from VIN, EN and VREF | at most 120 uA | 89.3 uA | tt | 92.7 uA |
+| Power-down current, ff_hot (stretch) | at most 1 uA | 0.60 uA, of which 0.59 uA is the Liberty estimate of the sequencer | ff_hot | 0.60 uA |
+| Model against transistors, PSRR at 10 kHz (model_psrr) | at most 3 dB | 0.71 dB | ss_hot | 1.16 dB |
+| Sequencer bench around the model, failed checks | 0 | 0 | tt | 0 |
+| Reset test in Icarus, unknown outputs | 0 | 0 | | 0 |
+| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7.69 ns and 0.15 ns | slow, fast | 7.69 ns and 0.15 ns |
+| Sequencer routing and design-rule violations | 0 | 0 | | 0 |
 
-Rows of the project's own, from the same runs:
+Rows of the project's own, from the same run:
 
-| Row | Limit | Extracted core | Where |
-|---|---|---|---|
-| Highest output after the load falls from 5 to 0.1 mA in 1 us, 0 and 100 pF (release_peak) | at most 1.47 V | 1.452 V | ss_hot, 0 pF |
-| Output rise between EN and SS_EN, both wakes (wake_glitch) | at most 50 mV | 20.7 mV | ff_hot, 0.1 mA, 0 pF |
-| Lowest PSRR from 10 Hz to 100 MHz, 5 mA, 0 and 100 pF (psrr_floor) | at least -3 dB | 1.8 dB | ss_hot, 0 pF |
-| PSRR at 1 MHz, held once met (psrr_1m_held) | at least 20 dB | 30.8 dB | ss_cold, 100 pF |
-| PSRR at 1 MHz, mean minus 3 sigma of 30 mismatch samples (psrr_1m_mismatch) | at least 20 dB | 20.2 dB (tt: 26.9 dB) | ss_cold, 100 pF |
-| Output after a 10 us VIN ramp with EN tied to VIN (por_wake) | 1.372 to 1.428 V | 1.4003 to 1.4007 V | every corner |
-| Output error when READY rises after that ramp (por_wake_ready_error) | at most 1% | 0.0051% (clean-clone CI on 577e5e2) | ss_hot |
+| Row | Limit | Drawn leaves | Where | Schematic leaves |
+|---|---|---|---|---|
+| Highest output after the load falls from 5 to 0.1 mA in 1 us, 0 and 100 pF (release_peak) | at most 1.47 V | 1.4585 V | ss_hot, 0 pF | 1.452 V |
+| Lowest output in the 3 us after that fall, below the settled output, 0 and 100 pF (release_dip) | at most 28 mV | 22.4 mV | ff_hot, 100 pF | 51 mV, no row |
+| Output rise between EN and SS_EN, both wakes (wake_glitch) | at most 50 mV | 12.2 mV | ff_hot, 0.1 mA, 0 pF | 20.7 mV |
+| Lowest PSRR from 10 Hz to 100 MHz, 5 mA, 0 and 100 pF (psrr_floor) | at least -3 dB | 1.5 dB | ss_hot, 0 pF | 1.8 dB |
+| PSRR at 1 MHz, held once met (psrr_1m_held) | at least 20 dB | 30.8 dB | ss_cold, 100 pF | 30.8 dB |
+| PSRR at 1 MHz, mean minus 3 sigma of 30 mismatch samples (psrr_1m_mismatch) | at least 20 dB | 27.0 dB | tt, 100 pF | 26.9 dB (tt) |
+| Output after a 10 us VIN ramp with EN tied to VIN (por_wake) | 1.372 to 1.428 V | 1.4003 to 1.4006 V | every corner | 1.4003 to 1.4007 V |
+| Output error when READY rises after that ramp (por_wake_ready_error) | at most 1% | 0.0082% | ss_hot | 0.0051% |
+| VIN at which VGOOD rises (uvlo_rise) | 1.56 to 1.64 V | 1.6015 to 1.6021 V | every corner | 1.5999 to 1.6004 V |
+| VIN at which VGOOD falls (uvlo_fall) | 1.48 to 1.60 V | 1.5483 to 1.5491 V | every corner | 1.5498 to 1.5506 V |
+| Hysteresis (uvlo_hysteresis) | at least 20 mV | 52.7 mV | ff_hot | 49.9 mV |
+| VIN points from 0.8 to 1.5 V that read good (uvlo_low) | 0 | 0 | every corner | 0 |
+| Rising threshold, mean less and plus 3 sigma of 30 samples (uvlo_rise_mismatch) | 1.56 to 1.64 V | 1.5894 to 1.6143 V | tt | 1.5867 to 1.6135 V |
+| Output error when READY rises, 100 us VIN ramp with EN tied to VIN (ramp_ready_error) | at most 1% | 0.0091% | tt | 0.012% |
+| Highest output on that ramp (ramp_peak) | at most 1.47 V | 1.4016 V | ff_hot | 1.4025 V |
+| READY low after VIN passes 1.55 V in a brownout to 1.45 V (brownout_fall) | at most 2 us | 0.91 us | ss_cold | 0.56 us |
+| READY high again after VIN starts its return (brownout_return) | at most 10 us | 3.93 us | ss_hot | 3.25 us |
+| Output error when READY rises again (brownout_ready_error) | at most 1% | 0.046% | ff_hot | 0.061% |
+| Highest output through the brownout (brownout_peak) | at most 1.47 V | 1.4477 V | ff_hot | 1.4486 V |
+| Falls of READY in the line step and the 1 MHz ripple at 1.65 V (line_ready_drops) | 0 | 0 | every corner | 0 |
 
-Rows of the VIN-good READY, from `signoff sim` runs of one bench at every corner: the uvlo bench on commit e99b946 (schematic of bruma_uvlo), and the ramp and brownout decks on commit d572096 (the macro with the extracted core):
+Each drawn leaf holds one row of its own on its extraction alone at every corner, in `signoff run signoff/bruma_blocks.toml` of the same CI run:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| VIN at which VGOOD rises (uvlo_rise) | 1.56 to 1.64 V | 1.5999 to 1.6004 V | every corner |
-| VIN at which VGOOD falls (uvlo_fall) | 1.48 to 1.60 V | 1.5498 to 1.5506 V | every corner |
-| Hysteresis (uvlo_hysteresis) | at least 20 mV | 49.9 mV | ss_cold, ff_hot |
-| VIN points from 0.8 to 1.5 V that read good (uvlo_low) | 0 | 0 | every corner |
-| Rising threshold, mean less and plus 3 sigma of 30 samples (uvlo_rise_mismatch) | 1.56 to 1.64 V | 1.5867 to 1.6135 V | tt |
-| Output error when READY rises, 100 us VIN ramp with EN tied to VIN (ramp_ready_error) | at most 1% | 0.012% | tt |
-| Highest output on that ramp (ramp_peak) | at most 1.47 V | 1.4025 V | ff_hot |
-| READY low after VIN passes 1.55 V in a brownout to 1.45 V (brownout_fall) | at most 2 us | 0.56 us | ss_cold, ss_hot |
-| READY high again after VIN starts its return (brownout_return) | at most 10 us | 3.25 us | ss_hot |
-| Output error when READY rises again (brownout_ready_error) | at most 1% | 0.061% | ff_hot |
-| Highest output through the brownout (brownout_peak) | at most 1.47 V | 1.4486 V | ff_hot |
-| Falls of READY in the line step and the 1 MHz ripple at 1.65 V (line_ready_drops) | 0 | 0 | every corner |
+| Pass leaf, current from VIN into VOUT with PG at VIN and VOUT at 0 V (pass_leak) | at most 0.3 uA | 0.0018 uA | ff_hot |
+| Divider, FB / VOUT against 0.5 (fb_ratio) | at most 0.05% | 3e-12% (equal bodies, no mismatch drawn) | ss_hot |
+| Power-down network, VREF_SS against VREF 5.12 us after SS_EN, through 10 kOhm (pwr_ss_error) | at most 0.5% | 0.18% | ss_hot |
+| Power-on reset, VIN at which POR_N releases on a 1 ms ramp (por_release) | at least 1.0 V | 1.109 V | ff_hot |
+| VIN-good comparator, VIN at which VGOOD rises (uvlo_rise) | 1.56 to 1.64 V | 1.6014 to 1.6021 V | every corner |
 
-The cancellation costs 12 uA of quiescent current and about 5 uVrms of noise at ss_hot (its sense bias units; Cs itself adds none), and the extra pole on FOLDN and the boost's input cost about 8 degrees of phase margin at ff_hot. After a load release with 100 pF the boost pulls the output down to 1.349 V for about 0.2 us at ff_hot. The extraction slows the bias start-up through the wiring on the beta multiplier's gates (doc/design_notes.rst). Seven planted faults (tests/faults/) are run by `signoff run`: Cc at a tenth of its side fails pm, Cs at a tenth of its side fails psrr_1m_held, the amplifier's tail with half its units fails noise, a swapped pair unit fails the core's LVS, READY at the soft-start count and READY cleared by VGOOD on a clock edge alone each fail the sequencer bench, and the comparator's input one divider unit above its tap fails uvlo_rise (1.500 V at tt). Each was checked on its own row with `signoff sim` on the extraction at one corner, the patch applied to a copy of commit 2ee27fd (Cc: pm at tt, -14.8 deg; Cs: 7.0 dB at tt; tail: 82.5 uVrms at ss_hot), or, for the LVS and logic faults, in the earlier CI runs.
+The cancellation costs 12 uA of quiescent current and about 5 uVrms of noise at ss_hot (its sense bias units; Cs itself adds none), and the extra pole on FOLDN and the boost's input cost about 8 degrees of phase margin at ff_hot. The release boost now mirrors its pair's excess current, so it lets go as the output falls back through its threshold, and the dip after a release with 100 pF is 22.4 mV at ff_hot, where it was 51 mV. Its tail takes four bleed units, so the bleed from VOUT fell from 20.2 to 16.4 uA at tt and the quiescent current with it. The extraction slows the bias start-up through the wiring on the beta multiplier's gates (doc/design_notes.rst). Nine planted faults (tests/faults/) are run by `signoff run`: Cc at a tenth of its side fails pm, Cs at a tenth of its side fails psrr_1m_held, the amplifier's tail with half its units fails noise, a swapped pair unit fails the core's LVS, READY at the soft-start count and READY cleared by VGOOD on a clock edge alone each fail the sequencer bench, the join of the comparator's divider strings drawn one unit low fails uvlo_rise, and a divider unit of bruma_fb drawn 1 um short, which LVS passes, fails fb_ratio (0.34% at every corner).
 
 ## Pins
 
@@ -136,18 +142,18 @@ The cancellation costs 12 uA of quiescent current and about 5 uVrms of noise at 
 
 ## Wake-up
 
-EN low, or the power-on reset while VIN is not valid, holds the sequencer in reset, the bias off, PG pulled to VIN, VOUT pulled down, VREF_SS discharged and READY low. The reset is released through a two-stage synchroniser. The sequencer then raises BIAS_EN, waits 64 clocks, raises SS_EN (VREF_SS charges from VREF through the soft-start resistor), waits 256 clocks, raises SS_DONE (the bypass shorts the soft-start resistor) and raises READY 64 clocks later, 7.73 us after EN (wake bench, extracted core). The clock is stopped by EN at the pin and by a latch-based gate once READY is up or while the sequencer is held in reset.
+EN low, or the power-on reset while VIN is not valid, holds the sequencer in reset, the bias off, PG pulled to VIN, VOUT pulled down, VREF_SS discharged and READY low. The reset is released through a two-stage synchroniser. The sequencer then raises BIAS_EN, waits 64 clocks, raises SS_EN (VREF_SS charges from VREF through the soft-start resistor), waits 256 clocks, raises SS_DONE (the bypass shorts the soft-start resistor) and raises READY 64 clocks later, 7.73 us after EN (wake bench, extracted core and leaves). The clock is stopped by EN at the pin and by a latch-based gate once READY is up or while the sequencer is held in reset.
 
-READY also needs VGOOD. VGOOD low clears READY at once, without the clock, because the gate has stopped it. The gate then opens, and VGOOD's return passes two synchroniser stages and a wait of 64 clocks before READY rises again. A sag only lowers READY: the bias, the soft-start and the loop keep running, so the output rides through a brownout as far as its dropout allows, and READY returns 2.2 to 3.3 us after VIN starts to come back from 1.45 V (brownout deck, extracted core, commit d572096), where a restarted wake would take over 8 us. With EN tied to VIN on a slow ramp, the wake can end before VIN is good, and READY then waits for VGOOD.
+READY also needs VGOOD. VGOOD low clears READY at once, without the clock, because the gate has stopped it. The gate then opens, and VGOOD's return passes two synchroniser stages and a wait of 64 clocks before READY rises again. A sag only lowers READY: the bias, the soft-start and the loop keep running, so the output rides through a brownout as far as its dropout allows, and READY returns 2.4 to 3.9 us after VIN starts to come back from 1.45 V (brownout deck, extracted core and leaves, clean-clone CI on commit CIRUN), where a restarted wake would take over 8 us. With EN tied to VIN on a slow ramp, the wake can end before VIN is good, and READY then waits for VGOOD.
 
 ## Running it
 
-Two commands do the whole set-up on a fresh machine with the image's ngspice, OpenVAF, Icarus Verilog, Yosys, OpenROAD with its stock flow ($FLOW_HOME), Magic, Netgen, KLayout (its Python module in $PYTHON_EXE) and sky130A kit. Both build the sequencer, the model and the core's GDS first. The first runs the main job, the whole macro waking, powering down and waking again at the typical corner with 5 mA and 100 pF. The second runs the tests of the measurement, checking and plotting code.
+Two commands do the whole set-up on a fresh machine with the image's ngspice, OpenVAF, Icarus Verilog, Yosys, OpenROAD with its stock flow ($FLOW_HOME), Magic, Netgen, KLayout (its Python module in $PYTHON_EXE) and sky130A kit. Both build the sequencer, the model, the GDS of the core and of every leaf, and the pass leaf's merged extraction first. The first runs the main job, the whole macro waking, powering down and waking again at the typical corner with 5 mA and 100 pF. The second runs the tests of the measurement, checking and plotting code.
 
     make wake
     make test
 
-The project needs the sign-off tool `signoff`, which judges the drawn core (DRC, LVS, extraction and its own row) and every row of the specification at every corner:
+The project needs the sign-off tool `signoff`, which judges the drawn core and the drawn leaves (DRC, LVS, extraction and each block's own row) and every row of the specification at every corner:
 
     make signoff
 
