@@ -108,7 +108,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from ``signoff run`` of signoff/bruma.toml in the clean-clone
-``.ci/run`` on commit CIRUN, called the CI run here, in which the regulator's transistors
+``.ci/run`` on commit 8dae756, called the CI run here, in which the regulator's transistors
 simulate the core and every drawn leaf as Magic's extraction. Each figure is the worst over the
 corners tt, ss_cold, ss_hot and ff_hot, and its source is one of:
 

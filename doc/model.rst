@@ -67,7 +67,7 @@ branch holds 0.30 pF of wiring between OUT and PG on top of the drawn MIM at eve
 against 7.00 pF at tt). With Cc of the MIM alone at the corner the model's UGB read 4 to 5% high
 at every corner, and with Cc at its nominal value as well it read 15% high at ss_cold. The tt
 column below is the card that the model bench fitted in the clean-clone ``.ci/run`` on commit
-CIRUN.
+8dae756.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +172,7 @@ Model against transistors
 -------------------------
 
 Each column comes from the model bench (``python3 model/bench.py``) at that corner in
-``signoff run`` of signoff/bruma.toml in the clean-clone ``.ci/run`` on commit CIRUN. The
+``signoff run`` of signoff/bruma.toml in the clean-clone ``.ci/run`` on commit 8dae756. The
 transistor side simulates the extracted core and leaves, and its PSRR, loop, noise and dropout
 figures equal those of the psrr, loop (5 mA, 0 pF), noise and dropout benches. Figures are at
 5 mA, the loop with no load capacitance, noise from 10 Hz to 100 kHz with the reference source

@@ -64,7 +64,7 @@ layout/bruma_pass.py prints each strap's width and each cut array's count agains
 
 ## Results
 
-The datasheet, doc/datasheet.rst, gives every figure with its corner, its source and its run, with the main curves and the areas. Below is the worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification, from `signoff run signoff/bruma.toml` in the clean-clone `.ci/run` on commit CIRUN, in which every bench simulates Magic's extraction of the core and of each drawn leaf with its wiring capacitance (the pass leaf with its fingers merged), and the kit cells as their schematics. Mismatch rows are signed off at tt. The column "Schematic leaves" repeats the figure of the second revision and the VIN-good READY (the figure runs on ab7fa29, the uvlo bench on e99b946 and the clean-clone CI on 577e5e2), with the core extracted and the leaves as schematics.
+The datasheet, doc/datasheet.rst, gives every figure with its corner, its source and its run, with the main curves and the areas. Below is the worst case over the corners tt, ss_cold, ss_hot and ff_hot of the specification, from `signoff run signoff/bruma.toml` in the clean-clone `.ci/run` on commit 8dae756, in which every bench simulates Magic's extraction of the core and of each drawn leaf with its wiring capacitance (the pass leaf with its fingers merged), and the kit cells as their schematics. Mismatch rows are signed off at tt. The column "Schematic leaves" repeats the figure of the second revision and the VIN-good READY (the figure runs on ab7fa29, the uvlo bench on e99b946 and the clean-clone CI on 577e5e2), with the core extracted and the leaves as schematics.
 
 | Row | Limit | Drawn leaves | Where | Schematic leaves |
 |---|---|---|---|---|
@@ -144,7 +144,7 @@ The cancellation costs 12 uA of quiescent current and about 5 uVrms of noise at 
 
 EN low, or the power-on reset while VIN is not valid, holds the sequencer in reset, the bias off, PG pulled to VIN, VOUT pulled down, VREF_SS discharged and READY low. The reset is released through a two-stage synchroniser. The sequencer then raises BIAS_EN, waits 64 clocks, raises SS_EN (VREF_SS charges from VREF through the soft-start resistor), waits 256 clocks, raises SS_DONE (the bypass shorts the soft-start resistor) and raises READY 64 clocks later, 7.73 us after EN (wake bench, extracted core and leaves). The clock is stopped by EN at the pin and by a latch-based gate once READY is up or while the sequencer is held in reset.
 
-READY also needs VGOOD. VGOOD low clears READY at once, without the clock, because the gate has stopped it. The gate then opens, and VGOOD's return passes two synchroniser stages and a wait of 64 clocks before READY rises again. A sag only lowers READY: the bias, the soft-start and the loop keep running, so the output rides through a brownout as far as its dropout allows, and READY returns 2.4 to 3.9 us after VIN starts to come back from 1.45 V (brownout deck, extracted core and leaves, clean-clone CI on commit CIRUN), where a restarted wake would take over 8 us. With EN tied to VIN on a slow ramp, the wake can end before VIN is good, and READY then waits for VGOOD.
+READY also needs VGOOD. VGOOD low clears READY at once, without the clock, because the gate has stopped it. The gate then opens, and VGOOD's return passes two synchroniser stages and a wait of 64 clocks before READY rises again. A sag only lowers READY: the bias, the soft-start and the loop keep running, so the output rides through a brownout as far as its dropout allows, and READY returns 2.4 to 3.9 us after VIN starts to come back from 1.45 V (brownout deck, extracted core and leaves, clean-clone CI on commit 8dae756), where a restarted wake would take over 8 us. With EN tied to VIN on a slow ramp, the wake can end before VIN is good, and READY then waits for VGOOD.
 
 ## Running it
 
