@@ -1,13 +1,9 @@
-"""Merges the parallel fingers of each transistor in a Magic extraction into one device with nf.
-
-The macro benches simulate the pass leaf's 280 fingers twice as slowly as one
-device, so the leaf is signed off on this netlist. Every wiring capacitor of
-the extraction is kept.
-"""
+"""Merges the parallel fingers of each transistor in a Magic extraction into one device with nf."""
 
 import re
 import sys
 from collections import OrderedDict
+
 
 def merge(lines):
     groups = OrderedDict()
