@@ -7,7 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from devices import TAP, Drawing, mim, ring  # noqa: E402
+from devices import TAP, Drawing, mim, resistor_body, ring  # noqa: E402
 
 UNIT_LENGTH = 73.0  # um, as the four units of bruma_fb
 UNIT_WIDTH = 0.69
@@ -26,26 +26,6 @@ ROWS = [
     ("XRU2", "FB", "DU", UNIT_LENGTH),
     ("dummy", "VSS", "VSS", UNIT_LENGTH),
 ]
-
-
-def unit(d, x0, y, length, width):
-    """One res_high_po body as ResistorChain draws it, with met1 end pads and no via stacks.
-
-    Returns the left and right contact slots' x.
-    """
-    body = x0 + 2.3
-    d.box("poly", body - 2.08, y - width / 2, body + length + 2.08, y + width / 2)
-    d.box("polyres", body, y - width / 2, body + length, y + width / 2)
-    d.box("rpm", body - 2.28, y - 0.635, body + length + 2.28, y + 0.635)
-    d.box("psdm", body - 2.19, y - width / 2 - 0.11, body + length + 2.19, y + width / 2 + 0.11)
-    d.box("npc", body - 2.175, y - width / 2 - 0.095, body + length + 2.175, y + width / 2 + 0.095)
-    slots = (body - 2.0, body + length)
-    for slot in slots:
-        d.box("licon", slot, y - 0.095, slot + 2.0, y + 0.095)
-        d.box("li", slot - 0.08, y - width / 2, slot + 2.08, y + width / 2)
-        d.contacts("mcon", slot, y, slot + 2.0, y, 0.17, 0.19)
-        d.box("met1", slot - 0.055, y - max(0.125, width / 2 - 0.05), slot + 2.05, y + max(0.125, width / 2 - 0.05))
-    return slots
 
 
 def draw(path):
@@ -67,7 +47,7 @@ def draw(path):
     # Bodies end flush on the right, so every left pad is taken from its own row
     chain_end = chain_x + 2.3 + UNIT_LENGTH
     rows_y = [first_y + ROW_PITCH * k for k in range(len(ROWS))]
-    slots = [unit(d, chain_end - length - 2.3, y, length, UNIT_WIDTH) for (_, _, _, length), y in zip(ROWS, rows_y)]
+    slots = [resistor_body(d, chain_end - length, y, UNIT_WIDTH, length) for (_, _, _, length), y in zip(ROWS, rows_y)]
 
     # SERIES LINKS
     # Neighbours are joined in met1 at the pad centre, others in met2 past the rows between

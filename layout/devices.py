@@ -246,6 +246,24 @@ def ring(drawing, kind, x0, y0, x1, y1):
 
 # POLY RESISTORS
 
+def resistor_body(drawing, body, y, width, length):
+    """One res_high_po body from x = body, with its head contacts and met1 pads; returns the two contact slots' x."""
+    d = drawing
+    d.box("poly", body - 2.08, y - width / 2, body + length + 2.08, y + width / 2)
+    d.box("polyres", body, y - width / 2, body + length, y + width / 2)
+    d.box("rpm", body - 2.28, y - 0.635, body + length + 2.28, y + 0.635)
+    d.box("psdm", body - 2.19, y - width / 2 - 0.11, body + length + 2.19, y + width / 2 + 0.11)
+    d.box("npc", body - 2.175, y - width / 2 - 0.095, body + length + 2.175, y + width / 2 + 0.095)
+    slots = (body - 2.0, body + length)
+    for slot in slots:
+        d.box("licon", slot, y - 0.095, slot + 2.0, y + 0.095)
+        d.box("li", slot - 0.08, y - width / 2, slot + 2.08, y + width / 2)
+        d.contacts("mcon", slot, y, slot + 2.0, y, 0.17, 0.19)
+        pad = max(0.125, width / 2 - 0.05)
+        d.box("met1", slot - 0.055, y - pad, slot + 2.05, y + pad)
+    return slots
+
+
 class ResistorChain:
     """res_high_po bodies lying in x, stacked in y and joined end to end in series."""
 
@@ -263,19 +281,7 @@ class ResistorChain:
         pads = []
         for k in range(self.count):
             y = y0 + k * self.spacing
-            d.box("poly", body - 2.08, y - w / 2, body + length + 2.08, y + w / 2)
-            d.box("polyres", body, y - w / 2, body + length, y + w / 2)
-            d.box("rpm", body - 2.28, y - 0.635, body + length + 2.28, y + 0.635)
-            d.box("psdm", body - 2.19, y - w / 2 - 0.11, body + length + 2.19, y + w / 2 + 0.11)
-            d.box("npc", body - 2.175, y - w / 2 - 0.095, body + length + 2.175, y + w / 2 + 0.095)
-            ends = []
-            for slot in (body - 2.0, body + length):
-                d.box("licon", slot, y - 0.095, slot + 2.0, y + 0.095)
-                d.box("li", slot - 0.08, y - w / 2, slot + 2.08, y + w / 2)
-                d.contacts("mcon", slot, y, slot + 2.0, y, 0.17, 0.19)
-                d.box("met1", slot - 0.055, y - max(0.125, w / 2 - 0.05), slot + 2.05, y + max(0.125, w / 2 - 0.05))
-                ends.append((slot + 1.0, y))
-            pads.append(ends)
+            pads.append([(slot + 1.0, y) for slot in resistor_body(d, body, y, w, length)])
 
         # SERIES LINKS
         for k in range(self.count - 1):
