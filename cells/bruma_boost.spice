@@ -12,8 +12,8 @@ XMT4 TAIL IBL VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.
 * INPUT PAIR
 * W 4 against 5.5 in weak inversion: the boost acts once FB is about 14 mV above REF,
 * 28 mV at the output, about 4 sigma of the pair's offset. At rest XMCN holds TRIP
-* near TAIL, 0.2 to 0.3 V, so XMK and XMB stay off even at ff_hot. Standard Vt keeps
-* TAIL low for the same reason.
+* near TAIL (0.13 V at tt, 0.18 V at ff_hot), so XMB draws 4 nA at rest at ff_hot
+* against the mirror's 10 uA. Standard Vt keeps TAIL low for the same reason.
 XMCP DIODE FB TAIL VSS sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCN TRIP REF TAIL VSS sky130_fd_pr__nfet_01v8 L=1 W=5.5 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 
@@ -29,6 +29,6 @@ XMLT TRIP DIODE OUT OUT sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58
 * boost released 50 ns late and left PG 80 mV above its 0.1 mA value: the output
 * fell 51 mV below its settled value with 100 pF at ff_hot.
 XMK TRIP TRIP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMB MIRROR TRIP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=2.61 as=3.48 pd=15.16 ps=20.58
+XMB MIRROR TRIP VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=12 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends
