@@ -26,6 +26,47 @@ build/extracted/bruma_pass_merged.spice: build/layout/bruma_pass.gds cells/bruma
 	signoff extract layout/bruma_pass_extract.toml bruma_pass
 	$(PYTHON) scripts/merge_fingers.py build/extracted/bruma_pass.spice $@
 
+# LOGIC BLOCK
+# The macro's logic block through the stock flow, and its routed netlist typed
+# out as SPICE for the macro's schematic
+FLOW_RESULTS = build/flow/results/sky130hd/bruma_seq/base
+FLOW_SOURCES = rtl/bruma_digital.sv rtl/bruma_seq.sv flow/run.sh flow/config.mk flow/bruma_seq.sdc \
+  flow/pdn.tcl flow/pins.tcl flow/post_cts.tcl flow/final_checks.tcl
+all: build/seq/bruma_digital.spice
+
+$(FLOW_RESULTS)/6_final.gds: $(FLOW_SOURCES)
+	rm -rf build/flow
+	flow/run.sh build/flow
+
+$(FLOW_RESULTS)/6_final.def: $(FLOW_RESULTS)/6_final.gds
+
+build/seq/bruma_digital.spice: $(FLOW_RESULTS)/6_final.def scripts/digital_spice.py
+	mkdir -p build/seq
+	$(PYTHON) scripts/digital_spice.py $< $@
+
+# HARD MACRO
+# The leaves and the logic block assembled, its abstract, and its extraction
+# for macro_wake with each transistor's fingers merged and the coupling
+# capacitors under 0.1 fF dropped (1.7% of the capacitance, two thirds of the
+# capacitors), which takes a quarter off the run
+all: macro
+.PHONY: macro
+macro: build/layout/bruma_macro.gds build/lef/bruma_macro.lef build/extracted/bruma_macro_merged.spice
+
+build/layout/bruma_macro.gds: layout/bruma_macro.py layout/devices.py $(DRAWN:%=build/layout/%.gds) \
+    $(FLOW_RESULTS)/6_final.gds
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/bruma_macro.py $@
+
+build/lef/bruma_macro.lef: build/layout/bruma_macro.gds scripts/gds_lef.tcl
+	LEF_GDS=$< LEF_CELL=bruma_macro LEF_OUT=$@ magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc scripts/gds_lef.tcl </dev/null
+
+build/extracted/bruma_macro_merged.spice: build/layout/bruma_macro.gds cells/bruma_macro.spice \
+    build/seq/bruma_digital.spice scripts/merge_fingers.py layout/bruma_macro_extract.toml
+	signoff extract layout/bruma_macro_extract.toml bruma_macro
+	$(PYTHON) scripts/merge_fingers.py build/extracted/bruma_macro.spice $@ 0.1
+
 # SEQUENCER FOR D_COSIM
 $(SEQ)/bruma_seq.vvp: benches/bruma_seq_cosim.sv rtl/bruma_seq.sv
 	mkdir -p $(SEQ)
@@ -76,6 +117,7 @@ wake: setup all
 signoff: setup all
 	signoff run signoff/bruma_core.toml
 	signoff run signoff/bruma_blocks.toml
+	signoff run signoff/bruma_macro.toml
 	signoff run signoff/bruma.toml
 
 # LONG RECORDS
