@@ -44,7 +44,9 @@ Block diagram
 
 bruma_bias, bruma_ea, bruma_src, bruma_boost and bruma_comp form the drawn core. bruma_pass
 (the pass device and the bleed), bruma_fb (the divider and Cf), bruma_pwr, bruma_por and
-bruma_uvlo are drawn leaves, and bruma_seq is synthesisable SystemVerilog.
+bruma_uvlo are drawn leaves, and bruma_seq is synthesisable SystemVerilog. The clock gate, the
+sequencer and the output buffers form the macro's logic block (rtl/bruma_digital.sv), routed by
+the stock flow.
 
 Pins
 ----
@@ -599,11 +601,133 @@ triode, so dropout well below 1.65 V is optimistic, and its first-order bias sta
 start of the soft-start lag the transistors' by up to 0.17 V (doc/model.rst). Its injector has
 one pole, so its PSRR at 1 MHz reads 7 to 15 dB below the transistors'.
 
+Hard macro
+----------
+
+The macro is 223.7 by 222.9 um (49,854 um2, figure bruma_macro.area_um2), drawn by
+layout/bruma_macro.py, which places the leaves' GDS and the logic block's routed GDS and writes
+every wire between them. The core lies along the bottom with its ports on its upper edge. Above
+it runs one channel of met3 tracks and met4 drops, and above that one row of leaves, from the
+left: the VIN-good comparator, the power-on reset, the pass leaf under the VIN and VOUT pins,
+the power-down network and the logic block, which sits over Cc and Cs, farthest from the input
+pair. bruma_fb lies in the channel under the comparator and the reset, with its top under the
+VOUT pin's sense wire and its FB pin 26 um from the core's INP. Every other block turns its
+ports toward the channel.
+
+.. figure:: bruma_macro_layout.png
+
+   The macro, 224 by 223 um, with its pins named (doc/plot_layout.py). VIN, VSS and VOUT are at
+   the top edge over the pass leaf, VREF at the left end of the channel, and EN, CLK and READY at
+   its right end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal, side
+     - Width (um)
+     - Current at most (mA)
+     - Limit at 90 C (mA)
+   * - VIN
+     - met4, top, 141.4 to 146.3 um
+     - 4.9
+     - 5.1 (load and quiescent)
+     - 33
+   * - VSS
+     - met4, top, 146.7 to 148.3 um
+     - 1.6
+     - 0.1
+     - 10.9
+   * - VOUT
+     - met4, top, 115.1 to 118.7 um
+     - 3.7
+     - 5.0
+     - 25
+   * - VREF
+     - met3, left, at 150.8 um
+     - 0.4
+     - 0
+     - 2.7
+   * - EN, CLK, READY
+     - met3, right, at 150.1 (EN), 149.4 (CLK) and 148.7 um (READY)
+     - 0.4
+     - under 0.1
+     - 2.7
+
+The limits are the kit's DC current limits at 90 C for the pin's metal and width (met3 and
+met4 6.8 mA/um). The VIN and VOUT pins are the upper ends of the pass leaf's 2.9 um buses, so
+the IR drop from pin to load is the pass leaf's own (below): 2.71 mV on the VIN side and
+2.60 mV on the VOUT side at 5 mA, as layout/bruma_pass.py estimates them. The pin shapes add
+under 0.01 mV. The divider senses VOUT at the pin by a wire of its own, so the VOUT side's drop
+sits inside the loop. The analog leaves and the logic block each take VIN and VSS through straps
+of their own from the pins, 0.6 um wide, and the logic block's straps reach its own ring, so its
+switching current does not flow in the core's supply.
+
+The abstract, build/lef/bruma_macro.lef, is written by Magic's ``lef write -hide`` from the
+macro's GDS (scripts/gds_lef.tcl, run by make): the size, each pin on its metal, and every other
+shape as obstruction on each of li1 to met4. Nothing of the macro is drawn on met5.
+
+Whole-macro wake
+~~~~~~~~~~~~~~~~
+
+macro_wake wakes the macro's whole extraction, with the logic block as the kit cells'
+transistors and every wire between blocks, at 0.1 mA (14 kOhm) and 0 pF, where coupling from the
+enables to PG shows most: EN rises at 0.2 us, READY rises, EN falls 0.9 us after READY and the run
+ends 2 us later with READY down and the output falling. The figures below come from
+``signoff run signoff/bruma_macro.toml`` on commit 7885ec1, which ended SIGNOFF PASS with DRC, LVS,
+the extraction, the abstract, the area goal and the planted fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - EN rise to READY rise (macro_wake_ready)
+     - at most 10 us
+     - 7.726 us
+     - 7.728 us
+     - 7.727 us
+     - 7.706 us
+   * - Output against its settled value when READY rises (macro_wake_error)
+     - at most 1%
+     - 0.070%
+     - 0.011%
+     - 0.006%
+     - 0.006%
+   * - Highest output over the run (macro_wake_peak)
+     - at most 1.47 V
+     - 1.4060 V
+     - 1.4140 V
+     - 1.4100 V
+     - 1.4020 V
+
+At ff_hot READY rises about one clock period (21 ns) earlier than at the other corners. EN
+rises 4.5 ns before a clock edge, and the edge on which the synchroniser first counts may move
+by one period with the corner. The highest output at tt and the slow corners comes 2 to 3 ns after EN
+falls, and at ff_hot when SS_DONE closes the soft-start bypass (``signoff sim`` runs of the same
+deck). The extraction is Magic's, with each transistor's fingers merged and the coupling
+capacitors under 0.1 fF dropped, 98.3% of its capacitance kept (make).
+
+Integration
+~~~~~~~~~~~
+
+- VIN and VSS must be strapped from the chip's supply to the top edge pins. VIN carries the
+  load current, and the pin's 4.9 um is sized for 10 mA.
+- VREF needs a quiet 0.70 V source of at most 10 kOhm. It draws no current in power-down.
+- CLK, EN and READY are 0 to VIN logic. VREF, EN and CLK have a kit antenna diode
+  (sky130_fd_pr__diode_pw2nd_05v5, 1 um2) beside the pin, because the chip routes them.
+- The macro obstructs li1 to met4 over its whole area. met5 may pass over it, but not over the
+  core (the lower 141 um) and never over the input pair (x 53 to 83 um, y 67 to 84 um from the
+  macro's lower left corner), where the chip must place no fill on any layer either.
+- The macro carries no fill. Metal fill must keep 1.34 um from Cc and Cs (the core's right half),
+  bruma_fb's Cf and the MIMs of bruma_pwr and bruma_por.
+
 Area
 ----
-
-The core and the five analog leaves are drawn. The macro is not assembled yet, so its area below
-adds the drawn blocks' boxes, the flow's die for the sequencer and an estimate of the spacing.
 
 .. list-table::
    :header-rows: 1
@@ -629,23 +753,20 @@ adds the drawn blocks' boxes, the flow's die for the sequencer and an estimate o
    * - bruma_uvlo (VIN-good comparator)
      - 62.3 by 70.9
      - 4,412
-   * - Sequencer, the flow's die with 105 cells (1,490 um2), from ``make flow`` on the RTL with VGOOD
-     - 63.6 by 63.6
-     - 4,046
-   * - Spacing between the blocks, estimated at 10% of the total
+   * - Logic block, the flow's die with 106 cells (1,284 um2) and its ring
+     - 29.4 by 70.7
+     - 2,082
+   * - Channel, pins, diodes and gaps
      -
-     - about 5,200
-   * - Macro, estimate
-     -
-     - about 52,400
+     - 4,635
+   * - Macro
+     - 223.7 by 222.9
+     - 49,854
 
-Each drawn figure is the block's bounding box in its GDS (signoff's CELL.area_um2 in
-signoff/bruma_core.toml and signoff/bruma_blocks.toml). The leaves came out 3,100 um2 larger
-than their schematic estimates, and the core 2,100 um2 smaller once the release boost's NMOS
-moved beside its loads. The estimate stands above the macro's 50,000 um2 goal. The sequencer's
-die at the flow's 30% utilisation, the comparator's 1 MOhm bias resistor (20 of its 54 strips)
-and the power-down network's soft-start MIM beside its switches are where area can be won back
-when the macro is assembled.
+Each figure is the block's bounding box in its GDS (signoff's CELL.area_um2 in
+signoff/bruma_core.toml, signoff/bruma_blocks.toml and signoff/bruma_macro.toml), and the
+macro's comes from ``signoff run signoff/bruma_macro.toml``. The macro meets its 50,000 um2 goal.
+The attempts that brought it there from 54,527 um2 are in the design notes.
 
 Pass leaf load path
 ~~~~~~~~~~~~~~~~~~~

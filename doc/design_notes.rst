@@ -409,3 +409,80 @@ Layout failures of the leaves, each gone from the DRC and LVS of signoff/bruma_b
   extraction).
 - A fb_ratio bench whose deck never used the supply parameter stopped the run. The row carries
   the reason, because the divider has no supply pin.
+
+Hard macro
+----------
+
+The leaves and the routed logic block are assembled by layout/bruma_macro.py and signed off in
+signoff/bruma_macro.toml. Figures below come from the script's own printout, from ``signoff run
+--only drc,lvs`` on a scratch copy of that configuration, and from ``signoff sim`` runs of
+macro_wake on the macro's extraction, on the working tree of this revision.
+
+**Logic block.** The clock gate at the CLK pin and the four output buffers moved into the
+routed block (rtl/bruma_digital.sv), so that every logic cell of the macro sits in one grid and
+no kit cell is placed by hand. Four failures met in the flow:
+
+- The SDC marks the pin cells not to be touched, and OpenROAD's global connection skips such
+  cells (ODB-0383), which left the clock gate and the buffers with no supply. flow/pdn.tcl lifts
+  the mark around its global connection.
+- The stock flow buffered every port and then removed the output buffers as redundant. With
+  DONT_BUFFER_PORTS and the mark, the netlist keeps and2_1 and buf_2 as the schematic names them,
+  and no input buffer toggles with CLK in power-down.
+- The ring's met3 lay 0.16 um from the via stacks of the lowest and highest met1 rails, so the
+  grid could not join them (PDN-0179). The ring now sits 0.7 um off the core.
+- The clock tree took 16x buffers (11 clkbuf_16, 275 um2) for 24 flip-flops. With the buffer list
+  held to clkbuf_2 and clkbuf_4, the cells take 1,284 um2 instead of 1,465 um2, and the die is
+  29.4 by 70.7 um at about 80% with no route violation.
+
+**Area.** The leaves' boxes and the logic die add to 44,500 um2, and the core alone is
+216 um wide, so the upper row (comparator, reset, pass leaf, power-down network, logic block)
+sets the macro's width. Attempts, each a printout of layout/bruma_macro.py with DRC and LVS run
+on the last:
+
+- First floorplan: bruma_fb in the channel between the core and the upper row, under the
+  comparator and the reset, tracks of 1.0 um pitch, the logic die at 36.8 um with the flow's
+  cells: 234.2 by 232.9 um, 54,527 um2, over the 50,000 um2 goal.
+- bruma_fb moved down into the 7.5 um band above the core's device rows left of its ports, with
+  the tracks packed onto shared levels: 53,122 um2. The VOUT sense then ran straight down from
+  the pin onto the divider's VOUT pin, and with the smaller clock buffers the logic die narrowed
+  to 29.4 um: 51,661 um2.
+- Supply straps of 0.6 um (4 mA each, each carrying under 1 mA), gaps of 1.0 um between leaves,
+  and a ring of 0.5 um: 50,570 um2.
+- bruma_fb lowered 2.4 um further, over the core's met2 and met3 band below 133.1 um (the
+  divider has nothing above met1 at its lower edge), and tracks at 0.7 um pitch with each drop's
+  via3 inside its track: 223.7 by 222.9 um, 49,854 um2, which meets the goal with 146 um2 to
+  spare.
+
+**DRC and LVS of the assembly.** The first assembly passed both. After the packing, three
+failures:
+
+- met3.2 (119 places): the logic block's pin stacks at 151.2 um came within 0.16 um of the
+  highest track, and bruma_fb's VOUT and VSS stubs reached 0.25 um from the lowest track over it.
+  The tracks now stop 0.8 um under the stacks, and the stubs at the pins' top.
+- capm.11 (33 places): the highest tracks passed 0.8 um under the power-on reset's MIM, and the
+  VOUT track started 0.45 um from bruma_fb's Cf. Tracks now stay 1.2 um under the row's lower
+  edge left of the logic block, the channel keeps out of a 1.34 um margin around Cf, and VOUT
+  leaves the pass leaf's bus from its right side, clear of that margin.
+- LVS, EN and CLK shorted: their antenna diodes sat at the same x on neighbouring tracks 0.7 um
+  apart, and the diffusions merged. They now sit 2.5 um apart along the edge.
+
+**macro_wake's run time.** A 2 us slice of the wake (3 us in all, EN at 1 us) took 196 CPU-s on
+the schematic at tt, about 65 CPU-s for each microsecond of clocking, against 7 CPU-s in the
+wake bench with the sequencer in d_cosim. On the extraction a 0.5 us slice of clocking took
+83 CPU-s, about three timepoints a nanosecond and six Newton iterations a timepoint over
+1,500 devices. KLU (1.6 times faster on the schematic slice), the coupling capacitors under
+0.1 fF dropped from the extraction (two thirds of the capacitors, 1.7% of the capacitance;
+60 CPU-s), and a truncation tolerance of 20 (32 CPU-s, half the timepoints) brought the whole
+13 us run to 659 CPU-s at tt and 836 CPU-s at ff_hot, with t_ready_us 7.73 us, err_ready_pct
+0.022% and peak_v 1.4063 V at tt. The run was then cut to 10.8 us, with EN at 0.2 us and down
+0.9 us after READY, because the CLK pin's edges cost timepoints whether or not the logic
+switches.
+
+**Power-down in the first deck.** With a 0.1 mA current source as the load, VOUT sat 0.2 V below
+ground at tt 4 us after EN fell, on the schematic. The load is now 14 kOhm. The deck first waited
+for PG to pass half of VIN, but at ss_cold PG was at 0.65 V 2 us after EN fell (extraction),
+because Cc holds PG down while the pull-down drags VOUT, and PG came within 50 mV of VIN only
+7.1 to 7.4 us after EN fell at ss_hot and ss_cold (the same deck with the sequencer in d_cosim).
+Simulating that would add about half to every run, so the deck checks that READY has fallen and
+the output is 0.1 V below its settled value. The power-down's own peak comes within 3 ns of EN's
+fall, long before.

@@ -278,12 +278,16 @@ keeps each finding in our own terms, with the run or test that covers it now.
        enables to PG and INP on the macro's wiring would go unseen.
      - minor
      - macro_wake powers down after READY and holds the peak over the run to 1.47 V.
-     - Not yet built: the macro's assembly and its macro_wake row.
+     - macro_wake_peak row of signoff/bruma_macro.toml on the macro's extraction, with the logic
+       as transistors, at every corner (benches/macro_wake.sp). EN falls 0.9 us after READY. In
+       ``signoff sim`` runs of the bench the run's peak came 2 to 3 ns after that fall at tt,
+       ss_cold and ss_hot, and at SS_DONE at ff_hot.
    * - Fm2
      - The area budget of 45,000 um2 was already spent, and MIM cannot go over the pass leaf's
        straps.
      - minor
      - A macro budget of 50,000 um2, and a smaller core as a goal of its own.
-     - Not yet built: the macro's area goal. The leaves' areas are in signoff/bruma_blocks.toml
-       (12,767 um2 in all) and the core is 30,371 um2.
+     - The goal on bruma_macro.area_um2 in signoff/bruma_macro.toml: 49,854 um2, after the
+       attempts in doc/design_notes.rst. The smaller core (MIM over its device rows) is not
+       built, and has no goal yet.
 

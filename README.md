@@ -1,6 +1,10 @@
 # BRUMA
 
-BRUMA is a capless low-dropout regulator hard macro on SKY130. It supplies a quiet 1.40 V at 0.1 to 5 mA to the clock-and-data-recovery VCO of an optical-link receiver, from a 1.65 to 1.98 V input, over a -40 to 100 C junction range, with 0 to 100 pF and no external capacitor on its output. Its output noise is at most 60 uVrms from 10 Hz to 100 kHz. Between bursts it powers down, and a sequencer wakes it on a fixed schedule from a 50 MHz clock.
+BRUMA is a capless low-dropout regulator hard macro on SKY130, drawn and assembled: 223.7 by 222.9 um (49,854 um2), with VIN, VSS and VOUT on met4 at its top edge, VREF, EN, CLK and READY on met3 at the ends of its channel, an abstract in LEF, and nothing drawn on met5. The core lies along the bottom, one channel of wires above it, and one row of leaves above that: the VIN-good comparator, the power-on reset, the pass device under the VIN and VOUT pins, the power-down network and the routed logic block. `make macro` writes build/layout/bruma_macro.gds and build/lef/bruma_macro.lef, and `signoff run signoff/bruma_macro.toml` signs the whole macro off: DRC and LVS flat, with the logic as transistors, its abstract, its area and a wake of its whole extraction at every corner.
+
+![The hard macro with its pins](doc/bruma_macro_layout.png)
+
+It supplies a quiet 1.40 V at 0.1 to 5 mA to the clock-and-data-recovery VCO of an optical-link receiver, from a 1.65 to 1.98 V input, over a -40 to 100 C junction range, with 0 to 100 pF and no external capacitor on its output. Its output noise is at most 60 uVrms from 10 Hz to 100 kHz. Between bursts it powers down, and a sequencer wakes it on a fixed schedule from a 50 MHz clock.
 
 The loop is a two-stage Miller amplifier. A PMOS-input folded-cascode error amplifier drives the gate (PG) of a pfet_01v8 pass device. Cc (cap_mim_m3_1) in series with the nulling resistor Rz (res_high_po) runs from VOUT to PG. Cc splits the poles, and Rz, above 1/gm of the pass device at its lowest-gm load, keeps the feedforward zero in the left half-plane at every corner.
 
@@ -34,13 +38,18 @@ READY means that the output is good. It is the sequencer's count and VGOOD, the 
 | cells/bruma_uvlo.spice | VIN-good comparator: a 32-unit res_high_po divider of VIN against VREF, hysteresis by a shorted divider unit, biased from EN |
 | cells/bruma_core.spice | Bias, error amplifier, injector, boost and compensation (the drawn core) |
 | cells/bruma_ldo.spice | The analog regulator |
-| cells/bruma.spice | The macro: regulator, power-on reset, clock gate, sequencer and its output buffers |
+| cells/bruma.spice | The macro for the benches of signoff/bruma.toml: regulator, power-on reset, comparator, clock gate, the sequencer in d_cosim and its output buffers |
+| cells/bruma_macro.spice | The drawn macro's schematic: regulator, power-on reset, comparator, the logic block's routed netlist and the antenna diodes |
 | rtl/bruma_seq.sv | Wake-up sequencer |
+| rtl/bruma_digital.sv | The macro's logic block: the clock gate at the CLK pin, the sequencer and a buffer on each output |
 | model/bruma_ldo.va | Verilog-A model of the analog regulator, with model/bruma_ldo_model.spice (the wrapper with the ports of bruma_ldo) and model/fit.py (its block fits) |
-| flow/ | The sequencer through the stock OpenROAD flow on sky130hd, slow and fast corners |
+| flow/ | The logic block through the stock OpenROAD flow on sky130hd, slow and fast corners, in a die for its slot in the macro with its own ring |
 | layout/bruma_core.py | Layout of bruma_core, with layout/devices.py (transistor stacks, guard rings, poly resistors, MIM capacitors) and layout/plan.py (rows, channels and spines) |
 | layout/bruma_pass.py, bruma_fb.py, bruma_pwr.py, bruma_por.py, bruma_uvlo.py | Layouts of the leaves; bruma_pass.py prints its load path's current and IR budget |
-| scripts/merge_fingers.py | Merges the pass leaf's extracted fingers for the benches |
+| layout/bruma_macro.py | The hard macro: places the leaves and the logic block and writes every wire between them |
+| scripts/merge_fingers.py | Merges the extracted fingers of the pass leaf and of the macro for the benches |
+| scripts/digital_spice.py | Types out the logic block's routed netlist (the flow's DEF) as SPICE for the macro's schematic |
+| scripts/gds_lef.tcl | Magic script that writes a block's abstract from its GDS |
 
 ## Layout
 
@@ -59,6 +68,8 @@ The leaves are drawn by a script each, with the same helpers, and `make layout` 
 layout/bruma_pass.py prints each strap's width and each cut array's count against its current at the kit's 90 C limits (10 mA, twice the load), and its estimate of the IR drop at 5 mA from the kit's sheet and cut resistances: 2.71 mV from the leaf's VIN port to the sources and 2.60 mV from the drains to its VOUT port, of which 1.49 mV on each side is the licon to the diffusion. tests/test_pass_layout.py fails if an item falls under its current or either drop passes 5 mV. The divider's top is its own VOUT port, which the macro joins to the VOUT pin apart from the pass leaf's drain strap, so that the strap's drop sits inside the loop; here both ports are the net VOUT of bruma_ldo. doc/bruma_pass_layout.png and doc/bruma_leaves_layout.png (bruma_fb, bruma_pwr, bruma_por and bruma_uvlo from the left) are drawn by doc/plot_layout.py.
 
 `signoff run signoff/bruma_blocks.toml` checks the leaves: DRC, LVS and extraction of each, and one row on each leaf alone at every corner (pass_leak, fb_ratio, pwr_ss_error, por_release, uvlo_rise), with a planted fault that draws one divider unit 1 um short, which LVS passes and fb_ratio fails. The pass leaf's 280 extracted fingers made the whole-macro benches twice as slow, so the pass leaf is signed off and simulated on Magic's extraction with each transistor's fingers merged (build/extracted/bruma_pass_merged.spice, every capacitor kept), which `make layout` writes.
+
+layout/bruma_macro.py places the core, the leaves' GDS and the logic block's routed GDS from the flow, and writes each wire between them. The core's ports, every leaf's ports and the logic block's pins face one channel above the core, where each net has a met3 track and met4 drops to its ports. The tracks are packed onto levels 0.7 um apart, and the script stops with an error if two drops of different nets meet. bruma_fb lies in the channel over the core's upper band, its top under the VOUT pin, so that a wire of its own senses VOUT at the pin. The analog leaves and the logic block take VIN and VSS through straps of their own from the pins, and the logic block's reach its own ring, so its switching current does not flow in the core's supply. VREF, EN and CLK each have a kit antenna diode beside the pin. The script prints each pin with its metal, place and DC limit. The abstract is written by Magic's `lef write -hide` (scripts/gds_lef.tcl). doc/bruma_macro_layout.png is drawn by doc/plot_layout.py, and doc/datasheet.rst gives the pin table, the IR drop from pin to load and the integration notes.
 
 `signoff run signoff/bruma_core.toml` checks the drawn core: KLayout's and Magic's DRC with no error, an LVS match and its core_start row on the extraction at every corner. Its run in the clean-clone `.ci/run` of 2026-12-25 ended SIGNOFF PASS.
 
@@ -126,7 +137,16 @@ Each drawn leaf holds one row of its own on its extraction alone at every corner
 | Power-on reset, VIN at which POR_N releases on a 1 ms ramp (por_release) | at least 1.0 V | 1.109 V | ff_hot |
 | VIN-good comparator, VIN at which VGOOD rises (uvlo_rise) | 1.56 to 1.64 V | 1.6014 to 1.6021 V | every corner |
 
-The cancellation costs 12 uA of quiescent current and about 5 uVrms of noise at ss_hot (its sense bias units; Cs itself adds none), and the extra pole on FOLDN and the boost's input cost about 8 degrees of phase margin at ff_hot. The release boost now mirrors its pair's excess current, so it lets go as the output falls back through its threshold, and the dip after a release with 100 pF is 22.4 mV at ff_hot, where it was 51 mV. Its tail takes four bleed units, so the bleed from VOUT fell from 20.2 to 16.4 uA at tt and the quiescent current with it. The extraction slows the bias start-up through the wiring on the beta multiplier's gates (doc/design_notes.rst). Nine planted faults (tests/faults/) are run by `signoff run`: Cc at a tenth of its side fails pm, Cs at a tenth of its side fails psrr_1m_held, the amplifier's tail with half its units fails noise, a swapped pair unit fails the core's LVS, READY at the soft-start count and READY cleared by VGOOD on a clock edge alone each fail the sequencer bench, the join of the comparator's divider strings drawn one unit low fails uvlo_rise, and a divider unit of bruma_fb drawn 1 um short, which LVS passes, fails fb_ratio (0.34% at every corner).
+The assembled macro holds three rows of its own, from one wake of its whole extraction with the logic block as transistors at 0.1 mA and 0 pF, in `signoff run signoff/bruma_macro.toml` on commit 7885ec1 (SIGNOFF PASS, with DRC, LVS, the extraction, the abstract, the area goal and the planted fault):
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| EN rise to READY rise (macro_wake_ready) | at most 10 us | 7.728 us | ss_cold |
+| Output against its settled value when READY rises (macro_wake_error) | at most 1% | 0.070% | tt |
+| Highest output over the wake and the power-down (macro_wake_peak) | at most 1.47 V | 1.4140 V | ss_cold |
+| Macro area (goal) | at most 50,000 um2 | 49,854 um2 | |
+
+The cancellation costs 12 uA of quiescent current and about 5 uVrms of noise at ss_hot (its sense bias units; Cs itself adds none), and the extra pole on FOLDN and the boost's input cost about 8 degrees of phase margin at ff_hot. The release boost now mirrors its pair's excess current, so it lets go as the output falls back through its threshold, and the dip after a release with 100 pF is 22.4 mV at ff_hot, where it was 51 mV. Its tail takes four bleed units, so the bleed from VOUT fell from 20.2 to 16.4 uA at tt and the quiescent current with it. The extraction slows the bias start-up through the wiring on the beta multiplier's gates (doc/design_notes.rst). Ten planted faults (tests/faults/) are run by `signoff run`: Cc at a tenth of its side fails pm, Cs at a tenth of its side fails psrr_1m_held, the amplifier's tail with half its units fails noise, a swapped pair unit fails the core's LVS, READY at the soft-start count and READY cleared by VGOOD on a clock edge alone each fail the sequencer bench, the join of the comparator's divider strings drawn one unit low fails uvlo_rise, a divider unit of bruma_fb drawn 1 um short, which LVS passes, fails fb_ratio (0.34% at every corner), and SS_EN and SS_DONE swapped where the macro's channel meets bruma_pwr's pins fail the macro's LVS.
 
 ## Pins
 
@@ -153,7 +173,7 @@ Two commands do the whole set-up on a fresh machine with the image's ngspice, Op
     make wake
     make test
 
-The project needs the sign-off tool `signoff`, which judges the drawn core and the drawn leaves (DRC, LVS, extraction and each block's own row) and every row of the specification at every corner:
+The project needs the sign-off tool `signoff`, which judges the drawn core, the drawn leaves and the assembled macro (DRC, LVS, extraction, the macro's abstract and each block's own row) and every row of the specification at every corner:
 
     make signoff
 
