@@ -26,8 +26,9 @@ X_POR = 63.25
 X_SENSE = 115.25    # VOUT's Kelvin sense, in the slot between the reset and the pass leaf, over the
                     # divider's VOUT pin
 X_PASS = 115.5
-X_FB = X_SENSE + 1.2 - 90.725
-Y_FB = 131.2       # over the core's upper band, where the core has met2 and met3 below 133.1
+X_FB = X_SENSE + 1.2 - 90.725   # bruma_fb (90.7 um) turned so that its VOUT pin, 1.2 um from its
+                                # Cf end, lies under the sense
+Y_FB = 131.2        # over the core's upper band, where the core has met2 and met3 below 133.1
 STRAP = 0.6         # supply straps from the pins: 4 mA each at 90 C, each carrying under 1 mA
 X_VIN_CORE = 145.0  # the analog leaves' VIN, right of the pass leaf's VIN bus
 X_VIN_LOGIC = 146.0
@@ -52,7 +53,7 @@ def load(layout, path):
     cell.copy_tree(top)
     # Only the macro's own labels name its nets: a leaf's port labels would give one net two names
     for index in layout.layer_indexes():
-        for child in [cell] + [layout.cell(i) for i in cell.each_child_cell()]:
+        for child in [cell] + [layout.cell(i) for i in cell.called_cells()]:
             texts = [shape for shape in child.shapes(index).each() if shape.is_text()]
             for shape in texts:
                 child.shapes(index).erase(shape)
