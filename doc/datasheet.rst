@@ -672,10 +672,13 @@ Whole-macro wake
 
 macro_wake wakes the macro's whole extraction, with the logic block as the kit cells'
 transistors and every wire between blocks, at 0.1 mA (14 kOhm) and 0 pF, where coupling from the
-enables to PG shows most: EN rises at 0.2 us, READY rises, EN falls 0.9 us after READY and the run
-ends 2 us later with READY down and the output falling. The figures below come from
-``signoff run signoff/bruma_macro.toml`` on commit 7885ec1, which ended SIGNOFF PASS with DRC, LVS,
-the extraction, the abstract, the area goal and the planted fault.
+enables to PG shows most: EN rises at 0.1 us, READY rises, EN falls 0.5 us after READY and the run
+ends 1.4 us later with READY down and the output falling. The deck prints no figure unless the
+schedule holds to half a clock (256 clocks from SS_EN to SS_DONE, 64 from SS_DONE to READY), so a
+count skipped in the transistor-level logic cannot pass. The figures below come from
+``signoff sim`` of the deck at each corner on commit debe14a, four runs at once; DRC, LVS, the
+extraction, the abstract, the area goal and the planted fault passed in ``signoff run
+signoff/bruma_macro.toml`` on commit 7885ec1, whose layout and extraction are the same.
 
 .. list-table::
    :header-rows: 1
@@ -691,26 +694,26 @@ the extraction, the abstract, the area goal and the planted fault.
      - 7.726 us
      - 7.728 us
      - 7.727 us
-     - 7.706 us
+     - 7.726 us
    * - Output against its settled value when READY rises (macro_wake_error)
      - at most 1%
-     - 0.070%
-     - 0.011%
-     - 0.006%
-     - 0.006%
+     - under 0.0001%
+     - under 0.0001%
+     - under 0.0001%
+     - under 0.0001%
    * - Highest output over the run (macro_wake_peak)
      - at most 1.47 V
-     - 1.4060 V
-     - 1.4140 V
-     - 1.4100 V
-     - 1.4020 V
+     - 1.4059 V
+     - 1.4141 V
+     - 1.4104 V
+     - 1.4019 V
 
-At ff_hot READY rises about one clock period (21 ns) earlier than at the other corners. EN
-rises 4.5 ns before a clock edge, and the edge on which the synchroniser first counts may move
-by one period with the corner. The highest output at tt and the slow corners comes 2 to 3 ns after EN
-falls, and at ff_hot when SS_DONE closes the soft-start bypass (``signoff sim`` runs of the same
-deck). The extraction is Magic's, with each transistor's fingers merged and the coupling
-capacitors under 0.1 fF dropped, 98.3% of its capacitance kept (make).
+The highest output at tt and the slow corners comes 2 to 3 ns after EN falls, and at ff_hot when
+SS_DONE closes the soft-start bypass. The settled value is the output's mean over the 0.35 us
+before EN falls, 0.12 us after READY. With device bypass on, an earlier deck raised READY one
+clock early at ff_hot, a count that the simulator skipped (doc/design_notes.rst). The extraction
+is Magic's, with each transistor's fingers merged and the coupling capacitors under 0.1 fF
+dropped, 98.3% of its capacitance kept (make).
 
 Integration
 ~~~~~~~~~~~

@@ -476,7 +476,20 @@ wake bench with the sequencer in d_cosim. On the extraction a 0.5 us slice of cl
 13 us run to 659 CPU-s at tt and 836 CPU-s at ff_hot, with t_ready_us 7.73 us, err_ready_pct
 0.022% and peak_v 1.4063 V at tt. The run was then cut to 10.8 us, with EN at 0.2 us and down
 0.9 us after READY, because the CLK pin's edges cost timepoints whether or not the logic
-switches.
+switches. Turning device bypass off (below) took the ss_hot run from 455 to 620 CPU-s, and the
+run was cut again to 9.7 us, with EN at 0.1 us and down 0.5 us after READY.
+
+**Skipped counts with device bypass.** The first decks set device bypass, as the d_cosim macro
+decks do. On the logic block alone at ss_hot (schematic, 2.6 us of clocking), the counter's bit 6
+rose 880 ns after bit 2 instead of 1,200 ns (60 clocks), with bypass and the default truncation
+tolerance, and 1,040 ns with extra breakpoints 1.2 to 3.3 ns after each rising clock edge. With
+bypass and a truncation tolerance of 20 it happened to count right. A whole-macro run with bypass
+raised READY 24 clocks early at ss_hot on the schematic. With bypass off, the counter counted
+right at every corner with a truncation tolerance of 20 (105 to 149 CPU-s for the 2.6 us) and
+at ss_hot with the default (157 CPU-s). Bypass reuses a device's last evaluation while its terminal
+voltages move less than the tolerances; which flip-flop node it mistimes was not traced. macro_wake
+now turns bypass off and checks the schedule: 256 clocks from SS_EN to SS_DONE and 64 from
+SS_DONE to READY, to within half a clock, or it prints no figure.
 
 **Power-down in the first deck.** With a 0.1 mA current source as the load, VOUT sat 0.2 V below
 ground at tt 4 us after EN fell, on the schematic. The load is now 14 kOhm. The deck first waited

@@ -137,13 +137,13 @@ Each drawn leaf holds one row of its own on its extraction alone at every corner
 | Power-on reset, VIN at which POR_N releases on a 1 ms ramp (por_release) | at least 1.0 V | 1.109 V | ff_hot |
 | VIN-good comparator, VIN at which VGOOD rises (uvlo_rise) | 1.56 to 1.64 V | 1.6014 to 1.6021 V | every corner |
 
-The assembled macro holds three rows of its own, from one wake of its whole extraction with the logic block as transistors at 0.1 mA and 0 pF, in `signoff run signoff/bruma_macro.toml` on commit 7885ec1 (SIGNOFF PASS, with DRC, LVS, the extraction, the abstract, the area goal and the planted fault):
+The assembled macro holds three rows of its own, from one wake of its whole extraction with the logic block as transistors at 0.1 mA and 0 pF, in `signoff sim` of benches/macro_wake.sp at each corner on commit debe14a, and its DRC, LVS, extraction, abstract, area goal and planted fault passed in `signoff run signoff/bruma_macro.toml` on commit 7885ec1:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | EN rise to READY rise (macro_wake_ready) | at most 10 us | 7.728 us | ss_cold |
-| Output against its settled value when READY rises (macro_wake_error) | at most 1% | 0.070% | tt |
-| Highest output over the wake and the power-down (macro_wake_peak) | at most 1.47 V | 1.4140 V | ss_cold |
+| Output against its settled value when READY rises (macro_wake_error) | at most 1% | under 0.0001% | every corner |
+| Highest output over the wake and the power-down (macro_wake_peak) | at most 1.47 V | 1.4141 V | ss_cold |
 | Macro area (goal) | at most 50,000 um2 | 49,854 um2 | |
 
 The cancellation costs 12 uA of quiescent current and about 5 uVrms of noise at ss_hot (its sense bias units; Cs itself adds none), and the extra pole on FOLDN and the boost's input cost about 8 degrees of phase margin at ff_hot. The release boost now mirrors its pair's excess current, so it lets go as the output falls back through its threshold, and the dip after a release with 100 pF is 22.4 mV at ff_hot, where it was 51 mV. Its tail takes four bleed units, so the bleed from VOUT fell from 20.2 to 16.4 uA at tt and the quiescent current with it. The extraction slows the bias start-up through the wiring on the beta multiplier's gates (doc/design_notes.rst). Ten planted faults (tests/faults/) are run by `signoff run`: Cc at a tenth of its side fails pm, Cs at a tenth of its side fails psrr_1m_held, the amplifier's tail with half its units fails noise, a swapped pair unit fails the core's LVS, READY at the soft-start count and READY cleared by VGOOD on a clock edge alone each fail the sequencer bench, the join of the comparator's divider strings drawn one unit low fails uvlo_rise, a divider unit of bruma_fb drawn 1 um short, which LVS passes, fails fb_ratio (0.34% at every corner), and SS_EN and SS_DONE swapped where the macro's channel meets bruma_pwr's pins fail the macro's LVS.
