@@ -119,7 +119,12 @@ corners tt, ss_cold, ss_hot and ff_hot, and its source is one of:
   capacitance, and the kit cells as schematics;
 - model: the Verilog-A model fitted at the corner in the same run;
 - RTL: the sequencer's SystemVerilog, in d_cosim or in Icarus;
-- flow: the sequencer routed by the stock OpenROAD flow on sky130hd.
+- flow: the logic block (the clock gate, the sequencer and the output buffers) routed by the
+  stock OpenROAD flow on sky130hd. Its three rows come from the clean-clone ``.ci/run`` on commit
+  ea079c6, which also ended SIGNOFF PASS for every configuration. The other rows of that run
+  equal the ones below at the precision printed here, where they were compared (phase margin,
+  noise, PSRR at 1 MHz and its mismatch row, undershoot, dropout, release peak and dip, wake peak
+  and glitch, quiescent current, brownout return).
 
 .. list-table::
    :header-rows: 1
@@ -225,17 +230,17 @@ corners tt, ss_cold, ss_hot and ff_hot, and its source is one of:
      - 0
      -
      - RTL
-   * - Sequencer setup slack, 5% derate
+   * - Logic block setup slack, 5% derate
      - at least 0 ns
-     - 7.69 ns
+     - 7.64 ns
      - slow Liberty (ss, -40 C, 1.60 V)
      - flow
-   * - Sequencer hold slack, 5% derate
+   * - Logic block hold slack, 5% derate
      - at least 0 ns
-     - 0.15 ns
+     - 0.17 ns
      - fast Liberty (ff, -40 C, 1.95 V)
      - flow
-   * - Sequencer routing and design-rule violations
+   * - Logic block routing and design-rule violations
      - 0
      - 0
      -

@@ -99,8 +99,8 @@ The datasheet, doc/datasheet.rst, gives every figure with its corner, its source
 | Model against transistors, PSRR at 10 kHz (model_psrr) | at most 3 dB | 0.71 dB | ss_hot | 1.16 dB |
 | Sequencer bench around the model, failed checks | 0 | 0 | tt | 0 |
 | Reset test in Icarus, unknown outputs | 0 | 0 | | 0 |
-| Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 7.69 ns and 0.15 ns | slow, fast | 7.69 ns and 0.15 ns |
-| Sequencer routing and design-rule violations | 0 | 0 | | 0 |
+| Logic block setup and hold slack, slow and fast Liberty, 5% derate (the sequencer alone on 8dae756) | at least 0 ns | 7.64 ns and 0.17 ns (CI run on ea079c6) | slow, fast | 7.69 ns and 0.15 ns |
+| Logic block routing and design-rule violations | 0 | 0 (CI run on ea079c6) | | 0 |
 
 Rows of the project's own, from the same run:
 
