@@ -14,6 +14,11 @@ BRUMA brownout and line steps after one sequenced wake-up
 * tolerances, which saves a third of the run.
 .option bypass=1
 
+* SOLVER
+* KLU takes about a fifth off the whole macro's run (the wake bench at tt, 5 mA,
+* 100 pF: 131 against 166 CPU-s, with its figures the same to four digits)
+.option klu
+
 * SUPPLY
 * Brownout: down to 1.45 V from 11 to 12 us, back from 32 to 33 us.
 * Line: to 1.65 V at 38 us, a step to 1.98 V and back from 41 to 46 us, then

@@ -14,6 +14,11 @@ BRUMA wake-up with EN tied to VIN while VIN ramps over 100 us
 * tolerances, which saves a third of the run.
 .option bypass=1
 
+* SOLVER
+* KLU takes about a fifth off the whole macro's run (the wake bench at tt, 5 mA,
+* 100 pF: 131 against 166 CPU-s, with its figures the same to four digits)
+.option klu
+
 * SUPPLY RAMP
 * VIN rises from 0 at 1 us to the corner's vdd at 101 us and holds. On this
 * ramp the power-on reset releases near 1.6 V at tt, later than on a slow one,

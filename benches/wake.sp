@@ -14,6 +14,11 @@ BRUMA wake-up, power-down and second wake, whole circuit
 * tolerances, which saves a third of the run.
 .option bypass=1
 
+* SOLVER
+* KLU takes about a fifth off the whole macro's run (the wake bench at tt, 5 mA,
+* 100 pF: 131 against 166 CPU-s, with its figures the same to four digits)
+.option klu
+
 * SUPPLY, REFERENCE, CLOCK
 VIN vin 0 {vdd}
 VREFS vrefs 0 0.7

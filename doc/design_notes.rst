@@ -434,20 +434,20 @@ no kit cell is placed by hand. Four failures met in the flow:
   held to clkbuf_2 and clkbuf_4, the cells take 1,284 um2 instead of 1,465 um2, and the die is
   29.4 by 70.7 um at about 80% with no route violation.
 
-**Area.** The leaves' boxes and the logic die add to 44,500 um2, and the core alone is
+**Area.** The leaves' boxes and the logic die add to 45,219 um2, and the core alone is
 216 um wide, so the upper row (comparator, reset, pass leaf, power-down network, logic block)
 sets the macro's width. Attempts, each a printout of layout/bruma_macro.py with DRC and LVS run
 on the last:
 
 - First floorplan: bruma_fb in the channel between the core and the upper row, under the
-  comparator and the reset, tracks of 1.0 um pitch, the logic die at 36.8 um with the flow's
+  comparator and the reset, tracks of 0.8 um pitch, the logic die at 36.8 um with the flow's
   cells: 234.2 by 232.9 um, 54,527 um2, over the 50,000 um2 goal.
 - bruma_fb moved down into the 7.5 um band above the core's device rows left of its ports, with
   the tracks packed onto shared levels: 53,122 um2. The VOUT sense then ran straight down from
   the pin onto the divider's VOUT pin, and with the smaller clock buffers the logic die narrowed
-  to 29.4 um: 51,661 um2.
+  to 30.4 um: 51,661 um2.
 - Supply straps of 0.6 um (4 mA each, each carrying under 1 mA), gaps of 1.0 um between leaves,
-  and a ring of 0.5 um: 50,570 um2.
+  and a ring of 0.5 um in a die of 29.4 um: 50,570 um2.
 - bruma_fb lowered 2.4 um further, over the core's met2 and met3 band below 133.1 um (the
   divider has nothing above met1 at its lower edge), and tracks at 0.7 um pitch with each drop's
   via3 inside its track: 223.7 by 222.9 um, 49,854 um2, which meets the goal with 146 um2 to
@@ -483,8 +483,10 @@ run was cut again to 9.7 us, with EN at 0.1 us and down 0.5 us after READY.
 decks do. On the logic block alone at ss_hot (schematic, 2.6 us of clocking), the counter's bit 6
 rose 880 ns after bit 2 instead of 1,200 ns (60 clocks), with bypass and the default truncation
 tolerance, and 1,040 ns with extra breakpoints 1.2 to 3.3 ns after each rising clock edge. With
-bypass and a truncation tolerance of 20 it happened to count right. A whole-macro run with bypass
-raised READY 24 clocks early at ss_hot on the schematic. With bypass off, the counter counted
+bypass and a truncation tolerance of 20 it happened to count right, and so did the whole macro on
+its extraction at tt, ss_cold and ss_hot, but at ff_hot READY came one clock early (7.706 us,
+against 7.726 us with bypass off). A whole-macro run with bypass and the default tolerance raised
+READY 24 clocks early at ss_hot on the schematic. With bypass off, the counter counted
 right at every corner with a truncation tolerance of 20 (105 to 149 CPU-s for the 2.6 us) and
 at ss_hot with the default (157 CPU-s). Bypass reuses a device's last evaluation while its terminal
 voltages move less than the tolerances; which flip-flop node it mistimes was not traced. macro_wake
@@ -495,7 +497,8 @@ SS_DONE to READY, to within half a clock, or it prints no figure.
 ground at tt 4 us after EN fell, on the schematic. The load is now 14 kOhm. The deck first waited
 for PG to pass half of VIN, but at ss_cold PG was at 0.65 V 2 us after EN fell (extraction),
 because Cc holds PG down while the pull-down drags VOUT, and PG came within 50 mV of VIN only
-7.1 to 7.4 us after EN fell at ss_hot and ss_cold (the same deck with the sequencer in d_cosim).
+7.1 to 7.4 us after EN fell at ss_hot and ss_cold, in a run of the first deck with the sequencer
+in d_cosim.
 Simulating that would add about half to every run, so the deck checks that READY has fallen and
 the output is 0.1 V below its settled value. The power-down's own peak comes within 3 ns of EN's
 fall, long before.
