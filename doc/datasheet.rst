@@ -126,6 +126,11 @@ corners tt, ss_cold, ss_hot and ff_hot, and its source is one of:
   noise, PSRR at 1 MHz and its mismatch row, undershoot, dropout, release peak and dip, wake peak
   and glitch, quiescent current, brownout return).
 
+Since commit 0fbe8e8 the six whole-macro decks solve with KLU, so that CI stays under 30 minutes
+with the macro's sign-off beside it. In the clean-clone ``.ci/run`` on that commit the output
+errors when READY rises moved (marked 0fbe8e8), all under 0.05%, and every other figure moved by
+under 0.5% of itself.
+
 .. list-table::
    :header-rows: 1
    :widths: 34 16 16 20 14
@@ -182,8 +187,8 @@ corners tt, ss_cold, ss_hot and ff_hot, and its source is one of:
      - extraction
    * - Output error when READY rises
      - at most 1%
-     - 0.043%
-     - ss_hot, 5 mA, 100 pF
+     - 0.032% (0fbe8e8)
+     - ss_hot, 0.1 mA, 100 pF
      - extraction
    * - Highest output during wake-up and power-down
      - at most 1.47 V
@@ -289,7 +294,7 @@ run:
      - every corner
    * - Output error when READY rises after that ramp
      - at most 1%
-     - 0.0082%
+     - 0.0046% (0fbe8e8)
      - ss_hot
 
 Each drawn leaf also holds one row of its own on its extraction alone, at every corner, in the
@@ -363,7 +368,7 @@ sequencer raises its outputs in turn:
 
 These times come from the logic bench of the CI run (RTL against the model at tt). The wake
 bench of the same run gives READY 7.726 us after EN at every corner on the extraction, with the
-output within 0.043% of its settled value.
+output within 0.043% of its settled value (0.032% in the CI run on 0fbe8e8, with KLU).
 
 The soft-start charges VREF_SS from VREF with a time constant of at most 0.82 us, so the output
 stays at or below 1.401 V through the soft-start. The highest output of the wake bench, 1.431 V

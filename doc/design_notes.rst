@@ -502,3 +502,12 @@ in d_cosim.
 Simulating that would add about half to every run, so the deck checks that READY has fallen and
 the output is 0.1 V below its settled value. The power-down's own peak comes within 3 ns of EN's
 fall, long before.
+
+**CI over 30 minutes.** With the macro's sign-off beside the other configurations, the
+clean-clone CI took 1,988 s on an idle machine. Its tail was the macro's ff_hot run, 1,754 s of
+wall time beside the other runs, and signoff/bruma.toml's ramp and brownout runs, which started
+last among its rows. KLU in the six whole-macro decks of signoff/bruma.toml (the wake bench at
+tt took 131 against 166 CPU-s with its figures the same to four digits) and those rows listed
+first among the project's rows brought the run to 1,645 s. The READY errors of that run moved
+by up to 0.022 percentage points, and every other figure by under 0.5% of itself.
+

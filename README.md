@@ -88,7 +88,7 @@ The datasheet, doc/datasheet.rst, gives every figure with its corner, its source
 | Output at 5 mA, 1.65 V in | at least 1.372 V | 1.3999 V | ss_cold | 1.3999 V |
 | Same, mean minus 3 sigma of 30 mismatch samples | at least 1.372 V | 1.3864 V | tt | 1.3872 V (tt) |
 | Power-down release to READY | at most 10 us | 7.73 us | every corner | 7.73 us |
-| Output error when READY rises | at most 1% | 0.043% | ss_hot, 5 mA, 100 pF | 0.017% |
+| Output error when READY rises | at most 1% | 0.032% (0fbe8e8) | ss_hot, 0.1 mA, 100 pF | 0.017% |
 | Highest output during wake-up and power-down | at most 1.47 V | 1.431 V | ff_hot, 5 mA, 0 pF | 1.425 V |
 | Output after a sequenced wake-up, tt | 1.386 to 1.414 V | 1.4000 to 1.4004 V | tt | 1.4000 to 1.4004 V |
 | Output after a sequenced wake-up | 1.372 to 1.428 V | 1.3999 to 1.4006 V | every corner | 1.3999 to 1.4007 V |
@@ -102,6 +102,8 @@ The datasheet, doc/datasheet.rst, gives every figure with its corner, its source
 | Logic block setup and hold slack, slow and fast Liberty, 5% derate (the sequencer alone on 8dae756) | at least 0 ns | 7.64 ns and 0.17 ns (CI run on ea079c6) | slow, fast | 7.69 ns and 0.15 ns |
 | Logic block routing and design-rule violations | 0 | 0 (CI run on ea079c6) | | 0 |
 
+Since commit 0fbe8e8 the six whole-macro decks (wake, iq, pd, porwake, ramp, brownout) solve with KLU, which CI needed to stay under 30 minutes with the macro's sign-off beside it. In the clean-clone `.ci/run` on that commit, which ended SIGNOFF PASS for every configuration, the four output errors when READY rises moved (figures marked 0fbe8e8), all under 0.05% of the 1% limit, and every other figure moved by under 0.5% of itself.
+
 Rows of the project's own, from the same run:
 
 | Row | Limit | Drawn leaves | Where | Schematic leaves |
@@ -113,17 +115,17 @@ Rows of the project's own, from the same run:
 | PSRR at 1 MHz, held once met (psrr_1m_held) | at least 20 dB | 30.8 dB | ss_cold, 100 pF | 30.8 dB |
 | PSRR at 1 MHz, mean minus 3 sigma of 30 mismatch samples (psrr_1m_mismatch) | at least 20 dB | 27.0 dB | tt, 100 pF | 26.9 dB (tt) |
 | Output after a 10 us VIN ramp with EN tied to VIN (por_wake) | 1.372 to 1.428 V | 1.4003 to 1.4006 V | every corner | 1.4003 to 1.4007 V |
-| Output error when READY rises after that ramp (por_wake_ready_error) | at most 1% | 0.0082% | ss_hot | 0.0051% |
+| Output error when READY rises after that ramp (por_wake_ready_error) | at most 1% | 0.0046% (0fbe8e8) | ss_hot | 0.0051% |
 | VIN at which VGOOD rises (uvlo_rise) | 1.56 to 1.64 V | 1.6015 to 1.6021 V | every corner | 1.5999 to 1.6004 V |
 | VIN at which VGOOD falls (uvlo_fall) | 1.48 to 1.60 V | 1.5483 to 1.5491 V | every corner | 1.5498 to 1.5506 V |
 | Hysteresis (uvlo_hysteresis) | at least 20 mV | 52.7 mV | ff_hot | 49.9 mV |
 | VIN points from 0.8 to 1.5 V that read good (uvlo_low) | 0 | 0 | every corner | 0 |
 | Rising threshold, mean less and plus 3 sigma of 30 samples (uvlo_rise_mismatch) | 1.56 to 1.64 V | 1.5894 to 1.6143 V | tt | 1.5867 to 1.6135 V |
-| Output error when READY rises, 100 us VIN ramp with EN tied to VIN (ramp_ready_error) | at most 1% | 0.0091% | tt | 0.012% |
+| Output error when READY rises, 100 us VIN ramp with EN tied to VIN (ramp_ready_error) | at most 1% | 0.022% (0fbe8e8) | ss_hot | 0.012% |
 | Highest output on that ramp (ramp_peak) | at most 1.47 V | 1.4016 V | ff_hot | 1.4025 V |
 | READY low after VIN passes 1.55 V in a brownout to 1.45 V (brownout_fall) | at most 2 us | 0.91 us | ss_cold | 0.56 us |
 | READY high again after VIN starts its return (brownout_return) | at most 10 us | 3.93 us | ss_hot | 3.25 us |
-| Output error when READY rises again (brownout_ready_error) | at most 1% | 0.046% | ff_hot | 0.061% |
+| Output error when READY rises again (brownout_ready_error) | at most 1% | 0.041% (0fbe8e8) | ff_hot | 0.061% |
 | Highest output through the brownout (brownout_peak) | at most 1.47 V | 1.4477 V | ff_hot | 1.4486 V |
 | Falls of READY in the line step and the 1 MHz ripple at 1.65 V (line_ready_drops) | 0 | 0 | every corner | 0 |
 
