@@ -509,5 +509,5 @@ wall time beside the other runs, and signoff/bruma.toml's ramp and brownout runs
 last among its rows. KLU in the six whole-macro decks of signoff/bruma.toml (the wake bench at
 tt took 131 against 166 CPU-s with its figures the same to four digits) and those rows listed
 first among the project's rows brought the run to 1,645 s. The READY errors of that run moved
-by up to 0.022 percentage points, and every other figure by under 0.5% of itself.
+by up to 0.025 percentage points, and every other figure by under 0.5% of itself.
 
