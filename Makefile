@@ -46,7 +46,7 @@ build/seq/bruma_digital.spice: $(FLOW_RESULTS)/6_final.def scripts/digital_spice
 
 # HARD MACRO
 # The leaves and the logic block assembled, its abstract, and its extraction
-# for macro_wake with each transistor's fingers merged and the coupling
+# for macro_wake with each transistor's fingers merged and the parasitic
 # capacitors under 0.1 fF dropped (1.7% of the capacitance, two thirds of the
 # capacitors), which takes a quarter off the run
 all: macro

@@ -722,7 +722,7 @@ The highest output at tt and the slow corners comes 2 to 3 ns after EN falls, an
 SS_DONE closes the soft-start bypass. The settled value is the output's mean over the 0.35 us
 before EN falls, 0.12 us after READY. With device bypass on, an earlier deck raised READY one
 clock early at ff_hot, a count that the simulator skipped (doc/design_notes.rst). The extraction
-is Magic's, with each transistor's fingers merged and the coupling capacitors under 0.1 fF
+is Magic's, with each transistor's fingers merged and the parasitic capacitors under 0.1 fF
 dropped, 98.3% of its capacitance kept (make).
 
 Integration

@@ -470,7 +470,7 @@ failures:
 the schematic at tt, about 65 CPU-s for each microsecond of clocking, against 7 CPU-s in the
 wake bench with the sequencer in d_cosim. On the extraction a 0.5 us slice of clocking took
 83 CPU-s, about three timepoints a nanosecond and six Newton iterations a timepoint over
-1,500 devices. KLU (1.6 times faster on the schematic slice), the coupling capacitors under
+1,500 devices. KLU (1.6 times faster on the schematic slice), the parasitic capacitors under
 0.1 fF dropped from the extraction (two thirds of the capacitors, 1.7% of the capacitance;
 60 CPU-s), and a truncation tolerance of 20 (32 CPU-s, half the timepoints) brought the whole
 13 us run to 659 CPU-s at tt and 836 CPU-s at ff_hot, with t_ready_us 7.73 us, err_ready_pct

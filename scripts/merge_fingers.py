@@ -53,7 +53,7 @@ def merge(lines):
 
 
 def drop_small(lines, smallest):
-    """Drops the coupling capacitors under smallest (F); returns the lines and the share of capacitance kept."""
+    """Drops the capacitors under smallest (F); returns the lines and the share of capacitance kept."""
     kept, total, out = 0.0, 0.0, []
     for line in lines:
         words = line.split()
