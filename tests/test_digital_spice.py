@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts/digital_spice.py"
-CASE = ROOT / "tests/cases/digital_small.def"
+CASE = ROOT / "tests/cases/digital_small_def.txt"
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
