@@ -6,7 +6,8 @@ BRUMA hard macro wake-up and power-down, logic block in transistors
 * The logic block's devices switch at every clock edge until READY. KLU runs
 * the whole macro 1.6 times faster, and a truncation tolerance of 20 halves the
 * timepoints. Device bypass must stay off: with it the counter's flip-flops
-* skipped counts at ss_hot, 16 in 60 clocks, whatever the truncation tolerance.
+* skipped 16 counts in 60 clocks at ss_hot (logic block alone, default
+* tolerance), and one at ff_hot on the whole extraction with a tolerance of 20.
 .option klu
 .option bypass=0
 .option trtol=20

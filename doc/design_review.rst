@@ -279,7 +279,7 @@ keeps each finding in our own terms, with the run or test that covers it now.
      - minor
      - macro_wake powers down after READY and holds the peak over the run to 1.47 V.
      - macro_wake_peak row of signoff/bruma_macro.toml on the macro's extraction, with the logic
-       as transistors, at every corner (benches/macro_wake.sp). EN falls 0.9 us after READY. In
+       as transistors, at every corner (benches/macro_wake.sp). EN falls 0.5 us after READY. In
        ``signoff sim`` runs of the bench the run's peak came 2 to 3 ns after that fall at tt,
        ss_cold and ss_hot, and at SS_DONE at ff_hot.
    * - Fm2
