@@ -212,7 +212,9 @@ under 0.5% of itself.
      - extraction
    * - Quiescent current, no load, divider and bleed included, from VIN, EN and VREF
      - at most 120 uA
-     - 89.3 uA, of which 2.6 uA is the VIN-good comparator's
+     - 89.3 uA, of which 2.6 uA is the VIN-good comparator's, with the sequencer at its Liberty
+       leakage. The logic block's clock path keeps switching at 50 MHz after READY and is not in
+       this figure, so the macro draws more with the clock running
      - tt
      - extraction and Liberty
    * - Power-down current (stretch)
@@ -374,9 +376,10 @@ The soft-start charges VREF_SS from VREF with a time constant of at most 0.82 us
 stays at or below 1.401 V through the soft-start. The highest output of the wake bench, 1.431 V
 in the CI run, comes at power-down with 0 pF, a rise of about 30 mV for a few nanoseconds as the
 enables fall (doc/design_notes.rst). Dropping EN at any point returns every output to its
-power-down state at once, and the next rise of EN starts the whole sequence again. The clock is
-stopped by EN at the pin and by a latch-based gate in the sequencer once READY is up or while the
-sequencer is held in reset.
+power-down state at once, and the next rise of EN starts the whole sequence again. EN stops the
+clock at the pin. Once READY is up, or while the sequencer is held in reset, a latch-based gate
+stops the sequencer's clock, but the clock gate at the pin and the clock buffers ahead of the
+latch keep switching while EN is high.
 
 Between EN and SS_EN the amplifier's cascodes are held off, so only the gate pull-up acts on
 PG and VOUT cannot be driven up while the bias starts. The row wake_glitch bounds VOUT's rise in

@@ -63,7 +63,9 @@ keeps each finding in our own terms, with the run or test that covers it now.
        the power-down row.
      - minor
      - Clock gated in power-down and after READY; Liberty leakage added to iq and ipd.
-     - iq and power_down rows, which print the logic part apart.
+     - iq and power_down rows, which print the logic part apart. After READY only the
+       sequencer's clock stops. The clock gate at the pin and the buffers ahead of the latch
+       keep switching while EN is high, which the iq row leaves out.
    * - R9
      - The error amplifier's upper swing was short of the larger pass device's Vsg at ff_hot.
      - minor

@@ -94,7 +94,7 @@ The datasheet, doc/datasheet.rst, gives every figure with its corner, its source
 | Output after a sequenced wake-up | 1.372 to 1.428 V | 1.3999 to 1.4006 V | every corner | 1.3999 to 1.4007 V |
 | Bias start-up to within 5% | at most 1 us | 0.68 us | ss_hot | 0.69 us |
 | Core alone, bias start-up to within 5% (core_start) | at most 1 us | 0.67 us | ss_hot | 0.69 us |
-| Quiescent current, no load, tt, from VIN, EN and VREF | at most 120 uA | 89.3 uA | tt | 92.7 uA |
+| Quiescent current, no load, tt, from VIN, EN and VREF | at most 120 uA | 89.3 uA, of which 2.6 uA is the VIN-good comparator's, with the sequencer at its Liberty leakage. The logic block's clock path keeps switching at 50 MHz after READY and is not in this figure, so the macro draws more with the clock running | tt | 92.7 uA |
 | Power-down current, ff_hot (stretch) | at most 1 uA | 0.60 uA, of which 0.59 uA is the Liberty estimate of the sequencer | ff_hot | 0.60 uA |
 | Model against transistors, PSRR at 10 kHz (model_psrr) | at most 3 dB | 0.71 dB | ss_hot | 1.16 dB |
 | Sequencer bench around the model, failed checks | 0 | 0 | tt | 0 |
@@ -164,7 +164,7 @@ The cancellation costs 12 uA of quiescent current and about 5 uVrms of noise at 
 
 ## Wake-up
 
-EN low, or the power-on reset while VIN is not valid, holds the sequencer in reset, the bias off, PG pulled to VIN, VOUT pulled down, VREF_SS discharged and READY low. The reset is released through a two-stage synchroniser. The sequencer then raises BIAS_EN, waits 64 clocks, raises SS_EN (VREF_SS charges from VREF through the soft-start resistor), waits 256 clocks, raises SS_DONE (the bypass shorts the soft-start resistor) and raises READY 64 clocks later, 7.73 us after EN (wake bench, extracted core and leaves). The clock is stopped by EN at the pin and by a latch-based gate once READY is up or while the sequencer is held in reset.
+EN low, or the power-on reset while VIN is not valid, holds the sequencer in reset, the bias off, PG pulled to VIN, VOUT pulled down, VREF_SS discharged and READY low. The reset is released through a two-stage synchroniser. The sequencer then raises BIAS_EN, waits 64 clocks, raises SS_EN (VREF_SS charges from VREF through the soft-start resistor), waits 256 clocks, raises SS_DONE (the bypass shorts the soft-start resistor) and raises READY 64 clocks later, 7.73 us after EN (wake bench, extracted core and leaves). EN stops the clock at the pin. Once READY is up, or while the sequencer is held in reset, a latch-based gate stops the sequencer's clock, but the clock gate at the pin and the clock buffers ahead of the latch keep switching while EN is high.
 
 READY also needs VGOOD. VGOOD low clears READY at once, without the clock, because the gate has stopped it. The gate then opens, and VGOOD's return passes two synchroniser stages and a wait of 64 clocks before READY rises again. A sag only lowers READY: the bias, the soft-start and the loop keep running, so the output rides through a brownout as far as its dropout allows, and READY returns 2.4 to 3.9 us after VIN starts to come back from 1.45 V (brownout deck, extracted core and leaves, clean-clone CI on commit 8dae756), where a restarted wake would take over 8 us. With EN tied to VIN on a slow ramp, the wake can end before VIN is good, and READY then waits for VGOOD.
 
