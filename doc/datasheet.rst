@@ -5,8 +5,10 @@ BRUMA is a capless low-dropout regulator hard macro on SKY130. It gives a quiet 
 5 mA to the clock-and-data-recovery VCO of an optical-link receiver, from a 1.65 to 1.98 V input,
 with 0 to 100 pF and no external capacitor on its output. Between bursts it powers down, and a
 wake-up sequencer clocked at 50 MHz brings it back with READY in under 8 us. READY also watches
-the supply: it falls at once when VIN sags below 1.55 V and returns once VIN is back above
-1.60 V.
+the supply. It falls at once when VIN sags below 1.55 V, for sags down to 1.45 V as the brownout
+deck shows, and returns once VIN is back above 1.60 V. A short dip far below the input range
+fails: with VIN at 0.5 V for 5 us at ss_cold the power-on reset does not fire, READY stays high
+through the dip and rises again before the output is within 1%.
 
 The loop is a two-stage Miller amplifier. A PMOS-input folded-cascode error amplifier drives the
 gate of a pfet_01v8 pass device. Cc (7 pF cap_mim_m3_1) in series with the nulling resistor Rz
@@ -79,7 +81,10 @@ Pins
    * - READY
      - digital output
      - High once the wake-up has ended and VIN is good, with the output within 1% of its
-       settled value. VREF must be valid for READY to mean anything
+       settled value. Falls at once when VIN sags below 1.55 V, for sags down to 1.45 V. A short
+       dip far below the input range fails: with VIN at 0.5 V for 5 us at ss_cold the power-on
+       reset does not fire, READY stays high through the dip and rises again before the output
+       is within 1%. VREF must be valid for READY to mean anything
 
 Operating conditions
 --------------------
@@ -350,9 +355,10 @@ held high at every corner.
 Wake-up
 -------
 
-EN low, or the power-on reset while VIN is not valid, holds the sequencer in reset, the bias off,
-the pass gate pulled to VIN, VOUT pulled down, VREF_SS discharged and READY low. When EN rises the
-sequencer raises its outputs in turn:
+EN low, or the power-on reset while VIN comes up from 0 V until its release, holds the sequencer
+in reset, the bias off, the pass gate pulled to VIN, VOUT pulled down, VREF_SS discharged and
+READY low. The power-on reset does not fire on a later dip of VIN to 0.5 V or 0.8 V. When EN
+rises the sequencer raises its outputs in turn:
 
 .. list-table::
    :header-rows: 1
@@ -463,7 +469,10 @@ chatter at the threshold gives one clean rise.
 
 A sag lowers READY only. The bias, the soft-start and the loop keep running, so the output rides
 a brownout as far as its dropout allows, and READY returns soon after VIN does. A restarted wake
-would cut the VCO's supply for the whole sag and take over 8 us to give READY back.
+would cut the VCO's supply for the whole sag and take over 8 us to give READY back. READY falls
+at once below 1.55 V for sags down to 1.45 V, as the brownout deck shows. A short dip far below
+the input range fails: with VIN at 0.5 V for 5 us at ss_cold the power-on reset does not fire,
+READY stays high through the dip and rises again before the output is within 1%.
 
 .. list-table::
    :header-rows: 1
@@ -473,7 +482,8 @@ would cut the VCO's supply for the whole sag and take over 8 us to give READY ba
      - Regulator
      - READY
    * - Power-down
-     - EN low, or VIN below the power-on reset's release
+     - EN low, or VIN coming up from 0 V until the power-on reset releases. A later dip of VIN
+       to 0.5 V or 0.8 V does not fire the reset
      - off: bias off, PG at VIN, VOUT pulled down, VREF_SS discharged, comparator off
      - low
    * - Waking

@@ -7,7 +7,7 @@ module bruma_seq #(
 ) (
   input  logic clk,      // 50 MHz, already gated by EN at the pin
   input  logic en,       // asynchronous, high runs the regulator
-  input  logic por_n,    // VIN power-on reset, low while VIN is not valid
+  input  logic por_n,    // VIN power-on reset, low as VIN comes up from 0 V until its release
   input  logic vgood,    // asynchronous, high while VIN is above the VIN-good threshold
   output logic bias_en,
   output logic ss_en,
