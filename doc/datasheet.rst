@@ -76,8 +76,9 @@ Pins
      - 50 MHz, 0 to VIN. Gated by EN at the pin
    * - EN
      - digital input
-     - High runs the regulator, low powers it down. Asynchronous. May be tied to VIN. It
-       also biases the VIN-good comparator
+     - High runs the regulator, low powers it down. Asynchronous. May be tied to VIN. Raised
+       soon after VIN comes up, it waits for the power-on reset. It also biases the VIN-good
+       comparator
    * - READY
      - digital output
      - High once the wake-up has ended and VIN is good, with the output within 1% of its
@@ -377,6 +378,10 @@ rises the sequencer raises its outputs in turn:
 These times come from the logic bench of the CI run (RTL against the model at tt). The wake
 bench of the same run gives READY 7.726 us after EN at every corner on the extraction, with the
 output within 0.043% of its settled value (0.032% in the CI run on 0fbe8e8, with KLU).
+
+These times hold once the power-on reset has released. After a fast VIN ramp it releases well
+after VIN is in range, and an EN raised before that waits for it: with a 1 us ramp and EN raised
+1 us later, READY comes more than 10 us after EN at tt and at ss_cold.
 
 The soft-start charges VREF_SS from VREF with a time constant of at most 0.82 us, so the output
 stays at or below 1.401 V through the soft-start. The highest output of the wake bench, 1.431 V

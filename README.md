@@ -159,12 +159,12 @@ The cancellation costs 12 uA of quiescent current and about 5 uVrms of noise at 
 | VOUT | output | 1.40 V, 0.1 to 5 mA, 0 to 100 pF |
 | VREF | analog input | 0.70 V through a source impedance of up to 10 kOhm. No current flows in power-down |
 | CLK | digital input | 50 MHz, 0 to VIN. Gated by EN at the pin |
-| EN | digital input | High runs the regulator, low powers it down. Asynchronous. May be tied to VIN |
+| EN | digital input | High runs the regulator, low powers it down. Asynchronous. May be tied to VIN. Raised soon after VIN comes up, it waits for the power-on reset |
 | READY | digital output | High once the wake-up has ended and VIN is above the VIN-good threshold, with the output within 1%. Falls at once when VIN sags below 1.55 V, for sags down to 1.45 V. A short dip far below the input range fails: with VIN at 0.5 V for 5 us at ss_cold the power-on reset does not fire, READY stays high through the dip and rises again before the output is within 1%. VREF must be valid for READY to mean anything, because the loop and the comparator both use it: with VREF absent VGOOD reads good |
 
 ## Wake-up
 
-EN low, or the power-on reset while VIN comes up from 0 V until its release, holds the sequencer in reset, the bias off, PG pulled to VIN, VOUT pulled down, VREF_SS discharged and READY low. The power-on reset does not fire on a later dip of VIN to 0.5 V or 0.8 V. The reset is released through a two-stage synchroniser. The sequencer then raises BIAS_EN, waits 64 clocks, raises SS_EN (VREF_SS charges from VREF through the soft-start resistor), waits 256 clocks, raises SS_DONE (the bypass shorts the soft-start resistor) and raises READY 64 clocks later, 7.73 us after EN (wake bench, extracted core and leaves). EN stops the clock at the pin. Once READY is up, or while the sequencer is held in reset, a latch-based gate stops the sequencer's clock, but the clock gate at the pin and the clock buffers ahead of the latch keep switching while EN is high.
+EN low, or the power-on reset while VIN comes up from 0 V until its release, holds the sequencer in reset, the bias off, PG pulled to VIN, VOUT pulled down, VREF_SS discharged and READY low. The power-on reset does not fire on a later dip of VIN to 0.5 V or 0.8 V. The reset is released through a two-stage synchroniser. The sequencer then raises BIAS_EN, waits 64 clocks, raises SS_EN (VREF_SS charges from VREF through the soft-start resistor), waits 256 clocks, raises SS_DONE (the bypass shorts the soft-start resistor) and raises READY 64 clocks later, 7.73 us after EN (wake bench, extracted core and leaves). These times hold once the power-on reset has released. After a fast VIN ramp it releases well after VIN is in range, and an EN raised before that waits for it: with a 1 us ramp and EN raised 1 us later, READY comes more than 10 us after EN at tt and at ss_cold. EN stops the clock at the pin. Once READY is up, or while the sequencer is held in reset, a latch-based gate stops the sequencer's clock, but the clock gate at the pin and the clock buffers ahead of the latch keep switching while EN is high.
 
 READY also needs VGOOD. VGOOD low clears READY at once, without the clock, because the gate has stopped it. The gate then opens, and VGOOD's return passes two synchroniser stages and a wait of 64 clocks before READY rises again. A sag only lowers READY: the bias, the soft-start and the loop keep running, so the output rides through a brownout as far as its dropout allows, and READY returns 2.4 to 3.9 us after VIN starts to come back from 1.45 V (brownout deck, extracted core and leaves, clean-clone CI on commit 8dae756), where a restarted wake would take over 8 us. With EN tied to VIN on a slow ramp, the wake can end before VIN is good, and READY then waits for VGOOD.
 
